@@ -1,0 +1,52 @@
+# Shemta build, run and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists run test pytest logic signoff clean
+
+all: build/controller.vvp netlists
+
+# controller for the co-simulation
+build/controller.vvp: rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s controller -o $@ $<
+
+build/controller_tb.vvp: rtl/controller_tb.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s controller_tb -o $@ $^
+
+# generated netlists, committed with their generators
+netlists: spice/cdac_array.sp spice/phase_gen.sp
+
+spice/cdac_array.sp: scripts/cdac_netlist.py
+	$(PYTHON) $< > $@
+
+spice/phase_gen.sp: scripts/phase_gen_netlist.py
+	$(PYTHON) $< > $@
+
+# whole converter at tt, eight DC conversions
+run: all
+	$(SIGNOFF) sim signoff/shemta.toml adc_dc --corner tt --samples 0
+	grep -h "^conversion" build/signoff/shemta.sim.adc_dc/spec/adc_dc/tt/run.log
+
+test: all pytest logic signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+logic: build/controller_tb.vvp
+	vvp -n build/controller_tb.vvp
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

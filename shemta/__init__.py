@@ -1,0 +1,1 @@
+"""Shemta product code: static linearity from bit weights and from self-test counts."""

@@ -1,0 +1,61 @@
+# Shemta
+
+Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measures its own static linearity. It samples on the bottom plates of a split capacitor array (5 + 5 bits with a bridge) and resolves one bit per clock with a StrongArm comparator. In test mode the same array becomes the input branch of a first-order incremental converter, built from a folded-cascode OTA, a second StrongArm and a feedback multiplexer. The controller measures the width of each of the ten major-carrier transitions (MCT) twice, direct and inverted, and reports the count pairs. Firmware rebuilds DNL and INL from them with the code in `shemta/linearity.py`.
+
+```
+ vinp, vinn ──► bit_switch ──► cdac_array ──X──► comparator ──cmp──────────┐
+ vrefp, vrefn ─►  (sample,      (5+5 bits,  │                               │
+                  ref legs)     bridge,     │ S_int (top_switch)            ▼
+                                shunt)      └──► integrator ◄─► ota ──► comparator ──cmp2──► controller
+ vcm_gen ──► vcm (tops, mux)                     ▲ CsR                                    (SystemVerilog,
+ clk ──► phase_gen ◄── controller lines          └── fb_mux ◄── up, fb_on                  d_cosim)
+```
+
+## Quick start
+
+You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3.11 with numpy, scipy, matplotlib and pytest comes from `requirements.txt`.
+
+| Command | What it does |
+|---|---|
+| `make run` | builds the controller and converts eight DC inputs on transistors at tt, then prints the codes |
+| `make test` | runs pytest, the controller testbench and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`bash .ci/run` installs what the tests need on a fresh machine and then calls `make test`.
+
+## Results
+
+RESULTS_TABLE
+
+## Conversion
+
+A conversion takes 16 clocks of 16 MHz. The bottom plates track the inputs for four clocks while the top plates X and A sit at vcm. The phase generator opens the top-plate switches first and the input gates about 1.6 ns later. Ten clocks then resolve one bit each: the controller moves the array on the rising edge and the comparator fires on the falling edge. The code and a one-clock `done` strobe appear in the 15th clock.
+
+Each bit has one array line. When `dac[i]` is 1 the P-side group goes to vrefp and the N-side group to vrefn. A termination unit on each LSB array samples with the others and then stays at vrefn (P) or vrefp (N), so the step is exactly 2 V/1024.
+
+## Self-test
+
+Test mode starts when `tm` rises. The OTA wakes for 32 clocks, then the controller reads transitions 9 down to 0, each direct and then inverted. A reading is a two-clock reset followed by 128 integration cycles of two clocks. In phi1 X, A and the CsR top plates are held at vcm and the array takes pattern A (bit i set). In phi2 they float, the array moves to pattern B (bit i clear, lower bits set) in the middle of the clock, fb moves at the same time, and S_int closes about 2.5 ns later, so input and feedback charge reach the summing node together.
+
+A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, with the width V and the offset Vos in LSB. So V = (Nd − Ni)/32 and Vos = (Nd + Ni − 128)/32. A +1 LSB width with no offset gives 80 and 48. `clip` is set when either count is at most 1 or at least 127.
+
+| Output | Width | Meaning |
+|---|---|---|
+| code | 10 | conversion result |
+| done | 1 | one-clock strobe with a new code |
+| mct | 4 | transition of the count pair |
+| count_d, count_i | 8 each | direct and inverted counts |
+| clip | 1 | a count is at or next to a rail, so repeat or discard the pair |
+| valid | 1 | one-clock strobe with a new count pair |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one leaf block a file, `adc.sp` (top level) and `controller.sp` (co-simulation wrapper) |
+| rtl/ | `controller.sv` and its self-checking testbench |
+| benches/ | ngspice decks |
+| shemta/ | Python product code: linearity and the cdac post script |
+| scripts/ | generators of `spice/cdac_array.sp` and `spice/phase_gen.sp`, whose outputs are committed |
+| tests/ | pytest |
+| signoff/ | `shemta.toml`, the locked limits and `pending` |
+| doc/ | `design_review.rst`, `failures.md` |
