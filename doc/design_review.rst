@@ -124,3 +124,28 @@ transistor-level runs. The last column gives the state of the design as of the f
      - The controller adds fb_on, which changes on the falling edge.
      - controller testbench, mct_msb margin_ns
      - Fixed.
+   * - S7
+     - A plain folded cascode of sg13_lv gave 65 dB at tt, short of the 70 dB target, and its
+       phase margin in phi1 (feedback factor near 0.6) was 54 degrees at ss_cold.
+     - moderate
+     - Input cascodes, boosted output cascodes, 2 um folding sources, and a 2 x 75 fF shunt
+       across the inputs that lowers the phi1 feedback factor to about 0.3.
+     - ota_loop at every corner
+     - Fixed. 68.9 to 70.9 dB and at least 67 degrees in the block runs.
+   * - S8
+     - The ota_wake figure cannot fail. In reset the outputs are tied to vcm through the reset
+       switch, S_int and the X reset, and the bench is symmetric, so the differential error
+       reads about 1e-5 mV whether or not the OTA woke.
+     - moderate
+     - The bench must judge the state after the reset opens, or put a known offset in.
+     - ota_wake (prints wake_cm_mv beside the row's figure)
+     - Open, listed in signoff/pending.
+   * - S9
+     - The SAR comparator's input capacitance (20 fF a gate) leaves room for only 1.5 um2 of
+       PMOS pair, which gives 2.5 to 2.7 mV of random offset (1.4 LSB), not the 1 mV the plan
+       assumed. Noise is largest at ff_hot, not ss_cold.
+     - minor
+     - None in this cut. The adc_dc rows use nominal devices, and the model will take the
+       offset and noise from the comparator benches.
+     - comparator, comparator_noise
+     - Open for the model.

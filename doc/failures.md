@@ -19,3 +19,42 @@ The first decision of a reading is taken on the freshly reset integrator, so a r
 
 ## Leakage of long top-plate switches on X (adc_dc, tt)
 The first conversion of a -0.93 V input came out 3.7 LSB high with the X reset and S_int switches at L = 0.5 um. In the first trials X falls to about 30 mV, and a long NMOS, whose threshold is low because of the reverse short-channel effect, leaks from vcm into X with its gate at 0 V. The kit gives 1.4 nA at tt and 64 nA at ff_hot for 10 um at L = 0.5 um, against 0.12 nA and 8.4 nA at L = 0.13 um. A 10 um NMOS at L = 0.13 um still gives 2.1 kOhm at 0.5 V at ss_cold, so the top-plate switches now use minimum length.
+
+## First conversion after power-up (adc_dc, ff_hot)
+With the transient started at zero charge, the first conversion of +0.9 V came out 5.3 LSB low at ff_hot, while the same input converted second was within 0.7 LSB. The MIM plates of the array and of the vcm decoupling start empty, so the first tracking phase pulls vcm down, and the divider restores it with a time constant of about 270 ns. The bench now spends its first frame on a mid-scale warm-up conversion and judges the eight that follow. The start-up time belongs in the datasheet.
+
+## Operating point with the co-simulated controller (adc_dc, ff_hot)
+With `.ic` and no `uic`, ngspice crashed (exit code -11) while solving the operating point with the d_cosim instance. Without `.ic` the floating top plates made the operating point fail. The converter benches now start from `uic` with `.ic` on vcm, X, A, the summing nodes and the OTA outputs.
+
+## Comparator noise with a short integration (comparator, tt)
+With a minimum-length tail and no integration capacitors the noise estimate from `.noise` was 0.77 mV, because the integration window was only 0.27 ns. 30 fF of MIM on each integration node and a 1 um / 0.3 um tail bring it to 0.37 mV.
+
+## Comparator buffer near false switching (comparator, tt)
+The latch nodes paused at 0.47 V, near the switching point of the buffers that drive the SR latch (0.56 V at tt, about 0.49 V at ss_cold). The latch NMOS is now 0.5 um long, which drops the pause to 0.36 V, and the buffer NMOS is narrow, which moves its switching point to 0.62 V.
+
+## Comparator bench time step (comparator, tt)
+A variant of the bench with unequal output loads stopped with "timestep too small" at a clock breakpoint. A 50 ps maximum step fixed it.
+
+## Redirection in control expressions (comparator, tt)
+`>` and `<` in `let` and `if` act as file redirection in ngspice, so `let a = b > c` silently writes a file. The decks use `gt` and `lt`.
+
+## OTA gain (ota_loop, tt)
+A plain folded cascode gave 65 dB at tt, because the intrinsic gain of sg13_lv NMOS is about 20 at these drain voltages. Input cascodes, boosted NMOS output cascodes and 2 um folding sources bring it to 70 dB.
+
+## Phase margin in phi1 (ota_loop, ss_cold)
+With S_int open the feedback factor was near 0.6 and the margin fell to 54 degrees, with the folding pole near 500 MHz. A 2 x 75 fF shunt across the OTA inputs lowers the factor to about 0.3, and 0.4 um PMOS cascodes raise the pole, which gives 67 degrees.
+
+## Operating point of the AC loop (ota_loop, every corner)
+The CMFB node, the summing nodes and A hold charge only, so the AC bench had no operating point. 1 TH inductors in the bench set their DC levels and do nothing in the AC band.
+
+## Output common mode (ota_loop, tt)
+The output common mode sat 45 mV above vcm, because mirror finger widths and drain voltages differed between mirrors. Equal finger widths and trimmed ratios bring it to 3 to 34 mV over the corners, the rest being CMFB switch injection.
+
+## OTA off current (ota_wake, ff_hot)
+The OTA drew 155 nA when off at ff_hot. The long NMOS mirrors leaked, and parking the outputs at vcm leaked through the cascodes. Source switches on the mirrors and outputs parked at vssa bring it to 24 nA.
+
+## Offset bench operating point (ota_offset, ss_cold sample 7)
+The operating point failed because the CMFB capacitor plates and X floated at the start. The OTA clamps those plates while off, and the bench keeps the X reset closed until en rises.
+
+## OTA bandwidth at ss and 85 C (ota_loop crossing)
+The unity-gain frequency was 296 MHz. A wider input pair, more tail current and smaller CMFB sensing capacitors bring it to 366 MHz.
