@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the specification and the
 plan. Each finding below was worked as a concrete failing case, and the plan carries its fix.
 The later findings (S1 to S6) came from a second reading of the plan and from the first
-transistor-level runs. The last column gives the state of the design as of the first cut at tt.
+transistor-level runs. The last column gives the state of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,8 @@ transistor-level runs. The last column gives the state of the design as of the f
      - moderate
      - Long input pairs and sampling gates. For the top-plate switches see S4.
      - adc_dc and OTA rows at ss_cold in the sign-off run
-     - Partly open. ss_cold results are in signoff/pending.
+     - Met at ss_cold on the schematic (adc_dc 0.46 LSB, OTA 68.9 dB and 67.2 degrees).
+       The crossings are not run yet.
    * - R8
      - A clipped reading looked valid.
      - moderate
@@ -109,7 +110,7 @@ transistor-level runs. The last column gives the state of the design as of the f
      - The X and A resets and S_int use minimum length, which still passes 0.5 V at ss_cold
        (2.1 kOhm for 10 um).
      - adc_dc with inputs near both ends of the range
-     - Fixed at tt. The corners are open.
+     - Met at every corner on the schematic, worst 1.66 LSB at ff_hot for -0.93 V.
    * - S5
      - A reading driven past full scale can end at 127 or 1, because its first decision is
        taken on the freshly reset integrator, and the plan's clip rule missed it.

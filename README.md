@@ -24,7 +24,33 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. Each was made by `signoff sim signoff/shemta.toml BENCH --corner CORNER --samples 0` (the bench and corner are named in the row), and the sign-off run in CI makes them again. The array is the schematic with estimated wire loads, not an extracted layout.
+
+| Figure | tt | ss_cold | ff_hot | Specification | Bench |
+|---|---|---|---|---|---|
+| DC error, worst of eight conversions | 0.46 LSB | 0.46 LSB | 1.66 LSB | 2 LSB | adc_dc |
+| vdda power at 1 MS/s, test circuitry off | 6.2 uW | 4.7 uW | 9.2 uW | 50 uW at tt | adc_dc |
+| vrefp power, reported apart | 12.6 uW | 12.0 uW | 14.2 uW | | adc_dc |
+| node A, lowest and highest | 0.009 V, 0.985 V | 0.002 V, 0.979 V | 0.010 V, 0.985 V | | adc_dc |
+| array DNL from the bit weights | 0.110 LSB | 0.025 LSB | 0.524 LSB | 0.75 LSB | cdac |
+| array INL from the bit weights | 0.059 LSB | 0.017 LSB | 0.298 LSB | 1.5 LSB | cdac |
+| array DNL and INL, worst of 10 mismatch samples | 0.347 LSB, 0.188 LSB | | | 0.75 LSB, 1.5 LSB | cdac |
+| OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
+| loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
+| OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
+| MSB reading, direct and inverted counts | MCT_COUNTS | | | | mct_msb |
+| MSB reading, count difference | MCT_DIFF | | | | mct_msb |
+| smallest switch ordering margin in test mode | MCT_MARGIN | | | 0.5 ns (plan) | mct_msb |
+| SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns (plan) | comparator |
+| SAR comparator energy a decision | 165 fJ | | | 0.3 pJ (plan) | comparator |
+| comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV (plan) | comparator_noise |
+| controller testbench | 161660 checks, 0 failures, 0 unknown after reset | | | | logic |
+
+The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 31 minutes on 8 cores (128 CPU minutes). Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
+
+CPU time of one run at tt, one ngspice thread: adc_dc 24 min, mct_msb MCT_CPU, cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
+
+What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, the array layout, the planted faults, the datasheet and the crossing runs) is listed in `signoff/pending`, which `make test` prints.
 
 ## Conversion
 

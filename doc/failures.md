@@ -17,8 +17,11 @@ With an unknown band of 0.45 to 0.55 of vddd on clk and 1 ns edges, a frame last
 ## Saturated readings not flagged (controller testbench)
 The first decision of a reading is taken on the freshly reset integrator, so a reading driven past full scale can end at 127 or 1 instead of 128 or 0. With the plan's rule (clip at 0 or 128) the worst case of 2.1 LSB of offset and a 2.3 LSB width gave 127 and no flag. clip is now set when either count is at most 1 or at least 127, which narrows the usable range to about ±3.94 LSB.
 
-## Leakage of long top-plate switches on X (adc_dc, tt)
-The first conversion of a -0.93 V input came out 3.7 LSB high with the X reset and S_int switches at L = 0.5 um. In the first trials X falls to about 30 mV, and a long NMOS, whose threshold is low because of the reverse short-channel effect, leaks from vcm into X with its gate at 0 V. The kit gives 1.4 nA at tt and 64 nA at ff_hot for 10 um at L = 0.5 um, against 0.12 nA and 8.4 nA at L = 0.13 um. A 10 um NMOS at L = 0.13 um still gives 2.1 kOhm at 0.5 V at ss_cold, so the top-plate switches now use minimum length.
+## Leakage of long top-plate switches (device runs, tt and ff_hot)
+In the first trials of a near-full-scale input, X falls to about 30 mV. A long NMOS has a low threshold because of the reverse short-channel effect, so with its gate at 0 V it leaks from vcm into X. Single-device runs of the kit give 1.4 nA at tt and 64 nA at ff_hot for 10 um at L = 0.5 um, against 0.12 nA and 8.4 nA at L = 0.13 um, and 64 nA for 60 ns is about 1.6 LSB of charge. A 10 um NMOS at L = 0.13 um still gives 2.1 kOhm at 0.5 V at ss_cold, so the X and A resets and S_int now use minimum length. A 3.7 LSB error of the first conversion at tt, first taken as this leakage, was the start-up effect described below. With minimum length, the worst DC error at ff_hot is 1.66 LSB, at the -0.93 V input. That leakage causes it is likely but not yet shown.
+
+## Floating summing node in conversion (design reading)
+With the OTA off in conversion, nothing held the summing nodes, so S_int could leak into X from any level. top_switch now holds the summing node at vcm through a small switch on hold, which the phase generator raises while ota_en is low.
 
 ## First conversion after power-up (adc_dc, ff_hot)
 With the transient started at zero charge, the first conversion of +0.9 V came out 5.3 LSB low at ff_hot, while the same input converted second was within 0.7 LSB. The MIM plates of the array and of the vcm decoupling start empty, so the first tracking phase pulls vcm down, and the divider restores it with a time constant of about 270 ns. The bench now spends its first frame on a mid-scale warm-up conversion and judges the eight that follow. The start-up time belongs in the datasheet.
