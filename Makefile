@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists run test pytest logic signoff clean
+.PHONY: all deps netlists run test pytest logic signoff clean
 
 all: build/controller.vvp netlists
 
@@ -32,9 +32,13 @@ run: all
 	$(SIGNOFF) sim signoff/shemta.toml adc_dc --corner tt --samples 0
 	grep -h "^conversion" build/signoff/shemta.sim.adc_dc/spec/adc_dc/tt/run.log
 
-test: all pytest logic signoff
+test: deps all pytest logic signoff
 
-pytest:
+# Python packages of the product code and its tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -v tests
 
 logic: build/controller_tb.vvp

@@ -24,7 +24,7 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. Each was made by `signoff sim signoff/shemta.toml BENCH --corner CORNER --samples 0` (the bench and corner are named in the row), and the sign-off run in CI makes them again. The array is the schematic with estimated wire loads, not an extracted layout.
+All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. The array is the schematic with estimated wire loads, not an extracted layout. The adc_dc, cdac, ota and logic rows come from `signoff run signoff/shemta.toml`, which `make test` runs. No row of the sign-off uses mct_msb, comparator or comparator_noise, so those figures come from `signoff sim signoff/shemta.toml BENCH --corner tt`.
 
 | Figure | tt | ss_cold | ff_hot | Specification | Bench |
 |---|---|---|---|---|---|
@@ -32,8 +32,8 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | vdda power at 1 MS/s, test circuitry off | 6.2 uW | 4.7 uW | 9.2 uW | 50 uW at tt | adc_dc |
 | vrefp power, reported apart | 12.6 uW | 12.0 uW | 14.2 uW | | adc_dc |
 | node A, lowest and highest | 0.009 V, 0.985 V | 0.002 V, 0.979 V | 0.010 V, 0.985 V | | adc_dc |
-| array DNL from the bit weights | 0.110 LSB | 0.025 LSB | 0.524 LSB | 0.75 LSB | cdac |
-| array INL from the bit weights | 0.059 LSB | 0.017 LSB | 0.298 LSB | 1.5 LSB | cdac |
+| array DNL from the bit weights | 0.028 LSB | 0.025 LSB | 0.524 LSB | 0.75 LSB | cdac |
+| array INL from the bit weights | 0.032 LSB | 0.017 LSB | 0.298 LSB | 1.5 LSB | cdac |
 | array DNL and INL, worst of 10 mismatch samples | 0.347 LSB, 0.188 LSB | | | 0.75 LSB, 1.5 LSB | cdac |
 | OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
 | loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
