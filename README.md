@@ -38,9 +38,7 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
 | loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
 | OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
-| MSB reading, direct and inverted counts | MCT_COUNTS | | | | mct_msb |
-| MSB reading, count difference | MCT_DIFF | | | | mct_msb |
-| smallest switch ordering margin in test mode | MCT_MARGIN | | | 0.5 ns (plan) | mct_msb |
+| MSB reading on transistors | not measured yet, see signoff/pending | | | | mct_msb |
 | SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns (plan) | comparator |
 | SAR comparator energy a decision | 165 fJ | | | 0.3 pJ (plan) | comparator |
 | comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV (plan) | comparator_noise |
@@ -48,7 +46,7 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 
 The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 31 minutes on 8 cores (128 CPU minutes). Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
 
-CPU time of one run at tt, one ngspice thread: adc_dc 24 min, mct_msb MCT_CPU, cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
+CPU time of one run at tt, one ngspice thread: adc_dc 24 min, mct_msb over 2 hours (not finished yet), cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
 
 What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, the array layout, the planted faults, the datasheet and the crossing runs) is listed in `signoff/pending`, which `make test` prints.
 
