@@ -38,7 +38,7 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
 | loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
 | OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
-| MSB reading on transistors | not measured yet, see signoff/pending | | | | mct_msb |
+| MSB reading on transistors | not measured yet, see signoff/pending and runs/mct_msb_tt.md | | | | mct_msb |
 | SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns (plan) | comparator |
 | SAR comparator energy a decision | 165 fJ | | | 0.3 pJ (plan) | comparator |
 | comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV (plan) | comparator_noise |
@@ -83,3 +83,4 @@ A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, w
 | tests/ | pytest |
 | signoff/ | `shemta.toml`, the locked limits and `pending` |
 | doc/ | `design_review.rst`, `failures.md` |
+| runs/ | records of runs made outside CI, each with its command |

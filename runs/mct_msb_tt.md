@@ -1,0 +1,10 @@
+# MSB reading on transistors at tt
+
+The bench reads transition 9 direct and inverted with the whole converter on transistors and the controller in co-simulation, 36.5 us of transient.
+
+| Run | Command | Outcome |
+|---|---|---|
+| 1 | `signoff sim signoff/shemta.toml mct_msb --corner tt --out build/run_mct_tt` with an earlier OTA | stopped by the bench's 120-minute limit after 117 CPU minutes, no figures |
+| 2 | `signoff sim signoff/shemta.toml mct_msb --corner tt --out build/run_mct2_tt` with the OTA as committed | stopped by the same limit after 113 CPU minutes, no figures |
+
+Both ran beside other simulations on a shared 8-core machine. The bench now has a 240-minute limit. The figure to compare with is 32 times the MSB width from the cdac weights of the sign-off run at tt, 32 x 0.987 LSB = 31.6 counts.
