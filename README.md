@@ -26,7 +26,7 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 
 All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. The array is the schematic with estimated wire loads, not an extracted layout. The adc_dc, cdac, ota and logic rows come from `signoff run signoff/shemta.toml`, which `make test` runs. No row of the sign-off uses mct_msb, comparator or comparator_noise, so those figures come from `signoff sim signoff/shemta.toml BENCH --corner tt`.
 
-| Figure | tt | ss_cold | ff_hot | Specification | Bench |
+| Figure | tt | ss_cold | ff_hot | Limit or budget | Bench |
 |---|---|---|---|---|---|
 | DC error, worst of eight conversions | 0.46 LSB | 0.46 LSB | 1.66 LSB | 2 LSB | adc_dc |
 | vdda power at 1 MS/s, test circuitry off | 6.2 uW | 4.7 uW | 9.2 uW | 50 uW at tt | adc_dc |
@@ -39,9 +39,9 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
 | OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
 | MSB reading on transistors | not measured yet, see signoff/pending and runs/mct_msb_tt.md | | | | mct_msb |
-| SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns (plan) | comparator |
-| SAR comparator energy a decision | 165 fJ | | | 0.3 pJ (plan) | comparator |
-| comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV (plan) | comparator_noise |
+| SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns budget | comparator |
+| SAR comparator energy a decision | 165 fJ | | | 0.3 pJ budget | comparator |
+| comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV budget | comparator_noise |
 | controller testbench | 161660 checks, 0 failures, 0 unknown after reset | | | | logic |
 
 The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 31 minutes on 8 cores (128 CPU minutes). Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
