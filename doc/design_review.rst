@@ -23,7 +23,8 @@ transistor-level runs. The last column gives the state of the first cut.
      - A high decision (out_p above out_n) puts vrefp on the P-side CsR, and sum_p drives the
        OTA's inverting input.
      - test_plus_one_lsb_width_counts_80_and_48 (pytest), the controller testbench, mct_msb
-     - Fixed in logic and top level. The transistor reading is in the README.
+     - Fixed in logic and top level, and in the controller testbench. The transistor
+       reading (mct_msb) has not finished yet.
    * - R2
      - Node A left the rails. A +0.875 V input put A at -0.42 V, the reset NMOS conducted and
        charge was lost.
@@ -39,14 +40,15 @@ transistor-level runs. The last column gives the state of the first cut.
        S_int on the rising edge, and closes the resets only after S_int has been open for a
        delay.
      - mct_msb prints margin_ns
-     - Fixed. The margin at tt is in the README.
+     - Fixed in the phase generator. margin_ns is not measured yet, because mct_msb has
+       not finished.
    * - R4
      - Input and feedback charge entered at different times, so incomplete settling gave 1.5
        to 8 counts.
      - serious
      - The CsR top switch runs on s_int, with the array's S_int.
      - mct_msb count_diff against the cdac weights, ota_loop
-     - Fixed in the integrator.
+     - Fixed in the integrator. Not yet shown on the whole converter.
    * - R5
      - Without a termination unit the step was 2 V/1023, so codes sat up to 1 LSB low.
      - moderate
