@@ -8,3 +8,9 @@ The bench reads transition 9 direct and inverted with the whole converter on tra
 | 2 | `signoff sim signoff/shemta.toml mct_msb --corner tt --out build/run_mct2_tt` with the OTA as committed | stopped by the same limit after 113 CPU minutes, no figures |
 
 Both ran beside other simulations on a shared 8-core machine. The bench now has a 240-minute limit. The figure to compare with is 32 times the MSB width from the cdac weights of the sign-off run at tt, 32 x 0.987 LSB = 31.6 counts.
+
+Scratch variants of the bench, not the committed deck, were run to find a faster setting:
+
+| Run | Change to the deck | Outcome |
+|---|---|---|
+| 3 | `option reltol=1e-3` before `tran` | stopped by ngspice, "timestep too small" at 22.8 us (in the inverted reading) after about 55 CPU minutes, no figures |
