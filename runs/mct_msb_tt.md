@@ -14,3 +14,8 @@ Scratch variants of the bench, not the committed deck, were run to find a faster
 | Run | Change to the deck | Outcome |
 |---|---|---|
 | 3 | `option reltol=1e-3` before `tran` | stopped by ngspice, "timestep too small" at 22.8 us (in the inverted reading) after about 55 CPU minutes, no figures |
+| 4 | `option method=trap` before `tran` | ended with the session after about 65 CPU minutes, no figures |
+| 5 | `option method=trap reltol=1e-3` before `tran` | ended with the session after about 20 CPU minutes, no figures |
+| 6 | as run 5 with `chgtol=1e-15` and a 2 ns print step | ended with the session after about 20 CPU minutes, no figures |
+
+Run 3 reached 22.8 us in about 55 CPU minutes, so the whole reading needs roughly 90 CPU minutes at that setting and more at the committed one. A later run must be given its own machine time, or the bench must be made shorter.
