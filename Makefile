@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists run test pytest logic signoff clean
+.PHONY: all deps netlists run msb test pytest logic signoff clean
 
 all: build/controller.vvp netlists
 
@@ -31,6 +31,10 @@ spice/phase_gen.sp: scripts/phase_gen_netlist.py
 run: all
 	$(SIGNOFF) sim signoff/shemta.toml adc_dc --corner tt --samples 0
 	grep -h "^conversion" build/signoff/shemta.sim.adc_dc/spec/adc_dc/tt/run.log
+
+# MSB reading on transistors at tt, about 85 CPU minutes
+msb: all
+	$(SIGNOFF) sim signoff/shemta.toml mct_msb --corner tt
 
 test: deps all pytest logic signoff
 

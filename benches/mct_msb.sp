@@ -51,6 +51,13 @@ cclip clip 0 5f
 
 .control
 set num_threads=1
+
+* restore trtol and loosen reltol
+* The XSPICE bridges cut trtol to 1. With both settings the reading takes about 83 CPU minutes
+* at tt and gives the same counts as with reltol 1e-4 (runs/mct_msb_tt.md).
+set xtrtol=7
+option reltol=1e-3
+
 save v(valid) v(clip) v(count_d7) v(count_d6) v(count_d5) v(count_d4) v(count_d3) v(count_d2) v(count_d1) v(count_d0)
 + v(count_i7) v(count_i6) v(count_i5) v(count_i4) v(count_i3) v(count_i2) v(count_i1) v(count_i0)
 + v(xadc.s_int) v(xadc.s_cm) v(xadc.dp9) v(xadc.sel) v(xadc.out_p) v(xadc.out_n) v(vdda)

@@ -24,7 +24,8 @@ transistor-level runs. The last column gives the state of the first cut.
        OTA's inverting input.
      - test_plus_one_lsb_width_counts_80_and_48 (pytest), the controller testbench, mct_msb
      - Fixed in logic and top level, and in the controller testbench. The transistor
-       reading (mct_msb) has not finished yet.
+       reading (mct_msb) gives 80 and 48 at tt, where the cdac weights give a 0.987 LSB MSB
+       width. Other corners are not run yet.
    * - R2
      - Node A left the rails. A +0.875 V input put A at -0.42 V, the reset NMOS conducted and
        charge was lost.
@@ -40,15 +41,16 @@ transistor-level runs. The last column gives the state of the first cut.
        S_int on the rising edge, and closes the resets only after S_int has been open for a
        delay.
      - mct_msb prints margin_ns
-     - Fixed in the phase generator. margin_ns is not measured yet, because mct_msb has
-       not finished.
+     - Fixed in the phase generator. margin_ns is 2.18 ns at tt (mct_msb). Other corners
+       are not run yet.
    * - R4
      - Input and feedback charge entered at different times, so incomplete settling gave 1.5
        to 8 counts.
      - serious
      - The CsR top switch runs on s_int, with the array's S_int.
      - mct_msb count_diff against the cdac weights, ota_loop
-     - Fixed in the integrator. Not yet shown on the whole converter.
+     - Fixed in the integrator. At tt mct_msb gives count_diff 32 against 31.6 from the
+       cdac weights. Other corners and the comparison with the model are not run yet.
    * - R5
      - Without a termination unit the step was 2 V/1023, so codes sat up to 1 LSB low.
      - moderate
@@ -88,7 +90,7 @@ transistor-level runs. The last column gives the state of the first cut.
      - The integrator has s_cm switches that hold both CsR top plates at vcm in phi1, with fb
        at vcm, and open at the start of phi2 before fb moves.
      - mct_msb
-     - Fixed.
+     - Fixed. mct_msb at tt reads 80, not 126.
    * - S2
      - The extracted-array rows could pass on the schematic array. A 2.5 fF coupling from
        bit 9 to X gives 1 LSB at mid-scale and no row would see it.

@@ -19,12 +19,13 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 |---|---|
 | `make run` | builds the controller and converts eight DC inputs on transistors at tt, then prints the codes |
 | `make test` | runs pytest, the controller testbench and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make msb` | reads the MSB transition direct and inverted on transistors at tt and prints the count pair (about 85 CPU minutes, outside CI) |
 
 `bash .ci/run` installs what the tests need on a fresh machine and then calls `make test`.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. The array is the schematic with estimated wire loads, not an extracted layout. The adc_dc, cdac, ota and logic rows come from `signoff run signoff/shemta.toml`, which `make test` runs. No row of the sign-off uses mct_msb, comparator or comparator_noise, so those figures come from `signoff sim signoff/shemta.toml BENCH --corner tt`.
+All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. The array is the schematic with estimated wire loads, not an extracted layout. The adc_dc, cdac, ota and logic rows come from `signoff run signoff/shemta.toml`, which `make test` runs. No row of the sign-off uses mct_msb, comparator or comparator_noise, so those figures come from `signoff sim signoff/shemta.toml BENCH --corner tt` (`make msb` for mct_msb).
 
 | Figure | tt | ss_cold | ff_hot | Limit or budget | Bench |
 |---|---|---|---|---|---|
@@ -38,7 +39,9 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
 | loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
 | OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
-| MSB reading on transistors | not measured yet, see signoff/pending and runs/mct_msb_tt.md | | | | mct_msb |
+| MSB reading on transistors, direct and inverted counts | 80, 48 | | | | mct_msb |
+| MSB width from the counts, (N_d − N_i)/32 | 1.00 LSB (count_diff 32) | | | within 8 counts of 32 × 0.987 LSB = 31.6, the cdac weights at tt | mct_msb |
+| smallest ordering margin of the test-mode switches | 2.18 ns | | | 0.5 ns budget | mct_msb |
 | SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns budget | comparator |
 | SAR comparator energy a decision | 165 fJ | | | 0.3 pJ budget | comparator |
 | comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV budget | comparator_noise |
@@ -46,7 +49,7 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 
 The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 31 minutes on 8 cores (128 CPU minutes). Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
 
-CPU time of one run at tt, one ngspice thread: adc_dc 24 min, mct_msb over 2 hours (not finished yet), cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
+CPU time of one run at tt, one ngspice thread: adc_dc 24 min, mct_msb 83 min, cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
 
 What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, the array layout, the planted faults, the datasheet and the crossing runs) is listed in `signoff/pending`, which `make test` prints.
 
