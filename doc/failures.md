@@ -63,4 +63,4 @@ The operating point failed because the CMFB capacitor plates and X floated at th
 The unity-gain frequency was 296 MHz. A wider input pair, more tail current and smaller CMFB sensing capacitors bring it to 366 MHz.
 
 ## MSB reading too slow to finish (mct_msb, tt)
-Two runs of the 36.5 us reading were stopped by a 120-minute limit with no counts. ngspice cuts trtol from 7 to 1 in any circuit with an XSPICE device, which halves every time step, and the global gear integration with reltol = 1e-4 halves it again. The bench now sets `xtrtol=7` and reltol = 1e-3 in its own control block and finishes in about 83 CPU minutes at tt with 80 and 48, the same counts that trap integration gave (runs/mct_msb_tt.md).
+Two runs of the 36.5 us reading were stopped by a 120-minute limit with no counts. ngspice cuts trtol from 7 to 1 in any circuit with an XSPICE device, which halves every time step, and the global gear integration with reltol = 1e-4 halves it again. The bench now sets `xtrtol=7` and reltol = 1e-3 in its own control block and finishes in about 83 CPU minutes at tt with 80 and 48, the same counts as with reltol = 1e-4 (runs/mct_msb_tt.md). adc_dc took 47 minutes of its 60-minute limit in the sign-off run for the same reason. It now sets `xtrtol=7` alone and gives the same eight codes at tt in 28 CPU minutes (runs/adc_dc_tt.md).
