@@ -47,7 +47,7 @@ All figures below come from the schematic (no layout is drawn yet), with nominal
 | comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV budget | comparator_noise |
 | controller testbench | 161660 checks, 0 failures, 0 unknown after reset | | | | logic |
 
-The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 31 minutes on 8 cores (128 CPU minutes). Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
+The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 28 minutes on 8 cores (157 CPU minutes, the whole of `.ci/run` in a clean clone). The figures are those of the earlier run, except the tt power, now 6.22 uW. Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
 
 CPU time of one run at tt, one ngspice thread: adc_dc 28 min with trtol restored (47 min of wall time before, runs/adc_dc_tt.md), mct_msb 83 min, cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
 
