@@ -19,12 +19,9 @@ build/controller_tb.vvp: rtl/controller_tb.sv rtl/controller.sv
 	iverilog -g2012 -s controller_tb -o $@ $^
 
 # generated netlists, committed with their generators
-netlists: spice/cdac_array.sp spice/phase_gen.sp
+netlists: spice/cdac_array.sp
 
 spice/cdac_array.sp: scripts/cdac_netlist.py
-	$(PYTHON) $< > $@
-
-spice/phase_gen.sp: scripts/phase_gen_netlist.py
 	$(PYTHON) $< > $@
 
 # whole converter at tt, eight DC conversions

@@ -55,7 +55,7 @@ What is not built yet (the model and its self-test rows, the agree bench, the co
 
 ## Conversion
 
-A conversion takes 16 clocks of 16 MHz. The bottom plates track the inputs for four clocks while the top plates X and A sit at vcm. The phase generator opens the top-plate switches first and the input gates about 1.6 ns later. Ten clocks then resolve one bit each: the controller moves the array on the rising edge and the comparator fires on the falling edge. The code and a one-clock `done` strobe appear in the 15th clock.
+A conversion takes 16 clocks of 16 MHz. The bottom plates track the inputs for four clocks while the top plates X and A sit at vcm. The phase generator opens the top-plate switches first and the input gates about 1.8 ns later (1.79 ns in the phase_gen bench at tt, schematic). Ten clocks then resolve one bit each: the controller moves the array on the rising edge and the comparator fires on the falling edge. The code and a one-clock `done` strobe appear in the 15th clock.
 
 Each bit has one array line. When `dac[i]` is 1 the P-side group goes to vrefp and the N-side group to vrefn. A termination unit on each LSB array samples with the others and then stays at vrefn (P) or vrefp (N), so the step is exactly 2 V/1024.
 
@@ -82,7 +82,7 @@ A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, w
 | rtl/ | `controller.sv` and its self-checking testbench |
 | benches/ | ngspice decks |
 | shemta/ | Python product code: linearity and the cdac post script |
-| scripts/ | generators of `spice/cdac_array.sp` and `spice/phase_gen.sp`, whose outputs are committed |
+| scripts/ | the generator of `spice/cdac_array.sp`, whose output is committed |
 | tests/ | pytest |
 | signoff/ | `shemta.toml`, the locked limits and `pending` |
 | doc/ | `design_review.rst`, `failures.md` |
