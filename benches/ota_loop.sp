@@ -123,6 +123,17 @@ set pm_hold = 180
 set pm_reset = 180
 set gain = 1000
 
+* inner loops, each broken by a probe pair inside the amplifier
+* A loop whose gain stays below one has no crossing and counts as 180 degrees. A loop still
+* above one at the end of the sweep, or a measure that fails, stops the run with no figures.
+set probes = ( cm boost_p boost_n )
+set returns = ( cmfb boost_out_p boost_out_n )
+set forwards = ( cmfb_gate gate_p gate_n )
+set pm_cm = 180
+set pm_boost = 180
+set failed = 0
+set loops_done = 0
+
 foreach k 0 1 2 3 4
   * set the state
   let level = const.rst_on[$k]*$supply
@@ -190,6 +201,105 @@ foreach k 0 1 2 3 4
     meas ac unity when adb=0 fall=last
     set ugf = "$&unity"
   end
+
+  * inner loops, differential probes at rest
+  alter @itp[acmag] = 0
+  alter @itn[acmag] = 0
+  set slot = 0
+  foreach probe $probes
+    let next = $slot + 1
+    set slot = "$&next"
+    set return = $returns[$slot]
+    set forward = $forwards[$slot]
+
+    * voltage injection
+    alter v.xota.vprobe_$probe acmag = 1
+    ac dec 20 1k 20g
+    let tv = -v(xota.$return)/v(xota.$forward)
+    set vplot = $curplot
+
+    * current injection
+    alter v.xota.vprobe_$probe acmag = 0
+    alter i.xota.iprobe_$probe acmag = 1
+    ac dec 20 1k 20g
+    alter i.xota.iprobe_$probe acmag = 0
+    let ti = (1 + i(v.xota.vprobe_$probe))/(-i(v.xota.vprobe_$probe))
+    let t = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+
+    * count the unity crossings
+    let points = length(tdb)
+    let above = tdb gt 0
+    let crossings = floor(mean(abs(above[1,points-1] - above[0,points-2]))*(points-1) + 0.5)
+    set crossings = "$&crossings"
+    let start_ph = tph[0]
+    let end_db = tdb[points-1]
+    set valid = 1
+    if end_db gt 0
+      echo error: state $k loop $probe is above unity at the end of the sweep
+      set valid = 0
+    end
+    if $crossings gt 8
+      echo error: state $k loop $probe has $crossings crossings, more than are measured
+      set valid = 0
+    end
+    if above[0] gt 0
+      if abs(start_ph) gt 90
+        echo error: state $k loop $probe is positive feedback at low frequency
+        set valid = 0
+      end
+    end
+
+    * worst margin over every crossing
+    let pm = 180
+    foreach crossing 1 2 3 4 5 6 7 8
+      if $crossing le $crossings
+        let loop_fc = 0
+        meas ac loop_fc when tdb=0 cross=$crossing
+        if loop_fc le 0
+          echo error: state $k loop $probe crossing $crossing was not measured
+          set valid = 0
+        else
+          meas ac loop_ph find tph at=loop_fc
+          let margin = 180 + loop_ph
+          let pm = pm*(pm le margin) + margin*(pm gt margin)
+        end
+      end
+    end
+    if $crossings eq 0
+      echo state $k loop $probe has no unity crossing and counts as 180 degrees
+    end
+    let start_db = tdb[0]
+    if $valid eq 0
+      set failed = 1
+      echo state $k loop $probe gain at 1 kHz $&start_db dB and phase margin not measured
+    else
+      echo state $k loop $probe gain at 1 kHz $&start_db dB with $crossings crossings and phase margin $&pm
+    end
+
+    * keep the worst of each kind
+    if $slot eq 1
+      let worst = $pm_cm
+      let worst = worst*(worst lt pm) + pm*(worst ge pm)
+      set pm_cm = "$&worst"
+    else
+      let worst = $pm_boost
+      let worst = worst*(worst lt pm) + pm*(worst ge pm)
+      set pm_boost = "$&worst"
+    end
+    let done = $loops_done + 1
+    set loops_done = "$&done"
+  end
+end
+
+* every inner loop of every state, or no figures
+if $loops_done ne 15
+  echo error: $loops_done of 15 inner loops measured
+  set failed = 1
+end
+if $failed eq 1
+  quit 1
 end
 
 * figures
@@ -197,7 +307,9 @@ let gain_db = $gain
 let pm_deg = $pm_hold
 let pm_reset_deg = $pm_reset
 let ugf_mhz = $ugf/1e6
-print gain_db pm_deg pm_reset_deg ugf_mhz
+let pm_cm_deg = $pm_cm
+let pm_boost_deg = $pm_boost
+print gain_db pm_deg pm_reset_deg ugf_mhz pm_cm_deg pm_boost_deg
 rusage time
 .endc
 

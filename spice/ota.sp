@@ -76,22 +76,28 @@ xncn outn gate_n sink_n vssa sg13_lv_nmos w=12u l=0.5u ng=2
 * sinks, one half fixed and one half under common-mode control
 xsfp sink_p bias_n vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
 xsfn sink_n bias_n vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
-xscp sink_p cmfb vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
-xscn sink_n cmfb vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
+xscp sink_p cmfb_gate vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
+xscn sink_n cmfb_gate vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
 
 * cascode boosters, 3 uA a side
 * A PMOS pair senses the sink drain at about 0.2 V. Its short L gives the Vth that keeps
 * the pair in saturation with its drain at the cascode gate, 0.55 V at ss_cold.
 xbtp boost_tail_p bias_p vdda vdda sg13_lv_pmos w=5u l=2u
-xb1p gate_p sink_p boost_tail_p vdda sg13_lv_pmos w=4u l=0.3u
+xb1p boost_out_p sink_p boost_tail_p vdda sg13_lv_pmos w=4u l=0.3u
 xb2p boost_ref_p ref_sink boost_tail_p vdda sg13_lv_pmos w=4u l=0.3u
 xb3p boost_ref_p boost_ref_p vssa vssa sg13_lv_nmos w=2u l=1u
-xb4p gate_p boost_ref_p vssa vssa sg13_lv_nmos w=2u l=1u
+xb4p boost_out_p boost_ref_p vssa vssa sg13_lv_nmos w=2u l=1u
 xbtn boost_tail_n bias_p vdda vdda sg13_lv_pmos w=5u l=2u
-xb1n gate_n sink_n boost_tail_n vdda sg13_lv_pmos w=4u l=0.3u
+xb1n boost_out_n sink_n boost_tail_n vdda sg13_lv_pmos w=4u l=0.3u
 xb2n boost_ref_n ref_sink boost_tail_n vdda sg13_lv_pmos w=4u l=0.3u
 xb3n boost_ref_n boost_ref_n vssa vssa sg13_lv_nmos w=2u l=1u
-xb4n gate_n boost_ref_n vssa vssa sg13_lv_nmos w=2u l=1u
+xb4n boost_out_n boost_ref_n vssa vssa sg13_lv_nmos w=2u l=1u
+
+* booster loop probes, 0 V in series and 0 A to ground, for the loop-gain testbench
+vprobe_boost_p gate_p boost_out_p dc 0 ac 0
+iprobe_boost_p 0 boost_out_p dc 0 ac 0
+vprobe_boost_n gate_n boost_out_n dc 0 ac 0
+iprobe_boost_n 0 boost_out_n dc 0 ac 0
 
 * common-mode feedback
 * The sampling capacitors charge to vcm - bias_n in phi2 and sit across the sensing
@@ -109,6 +115,10 @@ xs1n sample_top_n phi1 outn vssa sg13_lv_nmos w=0.5u l=0.3u
 xs2n sample_bot_n phi1 cmfb vssa sg13_lv_nmos w=0.5u l=0.3u
 xs3n sample_top_n phi2 vcm vssa sg13_lv_nmos w=0.5u l=0.3u
 xs4n sample_bot_n phi2 bias_n vssa sg13_lv_nmos w=0.5u l=0.3u
+
+* common-mode loop probe, between the capacitors and the sink gates
+vprobe_cm cmfb_gate cmfb dc 0 ac 0
+iprobe_cm 0 cmfb dc 0 ac 0
 
 * power-down
 xoff_bias_n bias_n en_b vssa vssa sg13_lv_nmos w=1u l=0.13u
