@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all deps netlists run msb test pytest logic signoff clean
 
-all: build/controller.vvp netlists
+all: build/controller.vvp netlists build/cdac_array.gds
 
 # controller for the co-simulation
 build/controller.vvp: rtl/controller.sv
@@ -17,6 +17,11 @@ build/controller.vvp: rtl/controller.sv
 build/controller_tb.vvp: rtl/controller_tb.sv rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -s controller_tb -o $@ $^
+
+# drawn capacitor array, with the kit's PCells from KLayout's path
+build/cdac_array.gds: layout/cdac_array.py scripts/cdac_netlist.py
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/cdac_array.py -o $@
 
 # generated netlists, committed with their generators
 netlists: spice/cdac_array.sp

@@ -74,9 +74,10 @@ cdone done 0 5f
 set num_threads=1
 
 * restore trtol, which the XSPICE bridges cut to 1
-* This keeps the eight codes of the tighter run and takes about 28 CPU minutes at tt, not 47
-* (runs/adc_dc_tt.md).
+* reltol stays at 1e-4: with 1e-3 the codes at tt were right but at ss_cold several moved by
+* up to three (runs/adc_dc_tt.md).
 set xtrtol=7
+option method=gear reltol=1e-4
 
 save v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xadc.a_p) v(xadc.a_n) v(vdda) i(vdda) v(vrefp_src) i(vrefp)

@@ -76,7 +76,7 @@ xcmp x_n x_p vssa cmp cmp_b vdda vssa comparator
 
 .control
 set num_threads=1
-option reltol=1e-6
+option method=gear reltol=1e-6
 tran 0.1n 1.56u
 let vd = v(x_p) - v(x_n)
 let k = 0

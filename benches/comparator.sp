@@ -37,6 +37,7 @@ con outn 0 3f
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 save v(vdda) v(clk) v(outp) v(outn) v(inp) v(inn) i(vdda) i(vdrv)
 tran 20p 530n 0 50p
 

@@ -41,6 +41,7 @@ hsensen sense sense_mid vholdn -1k
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 
 * measure the integration window
 * It runs from the clock edge until the latch PMOS conducts, which ends the

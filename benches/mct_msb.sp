@@ -56,11 +56,11 @@ set num_threads=1
 * The XSPICE bridges cut trtol to 1. With both settings the reading takes about 83 CPU minutes
 * at tt and gives the same counts as with reltol 1e-4 (runs/mct_msb_tt.md).
 set xtrtol=7
-option reltol=1e-3
+option method=gear reltol=1e-3
 
 save v(valid) v(clip) v(count_d7) v(count_d6) v(count_d5) v(count_d4) v(count_d3) v(count_d2) v(count_d1) v(count_d0)
 + v(count_i7) v(count_i6) v(count_i5) v(count_i4) v(count_i3) v(count_i2) v(count_i1) v(count_i0)
-+ v(xadc.s_int) v(xadc.s_cm) v(xadc.dp9) v(xadc.sel) v(xadc.out_p) v(xadc.out_n) v(vdda)
++ v(xadc.s_int) v(xadc.s_cm) v(xadc.dp9) v(xadc.sel) v(xadc.out_p) v(xadc.out_n) v(vdda) v(xadc.vcm)
 tran 1n 36.5u uic
 
 * counts at the first valid strobe
@@ -96,6 +96,13 @@ let margins[2] = margin_array
 let margins[3] = margin_fb
 let margin_ns = vecmin(margins)*1e9
 print margin_ns
+
+* vcm from the end of the wake through the direct reading
+meas tran vcm_start find v(xadc.vcm) at=3u
+meas tran vcm_end find v(xadc.vcm) at=18u
+meas tran vcm_low min v(xadc.vcm) from=3u to=18u
+meas tran vcm_high max v(xadc.vcm) from=3u to=18u
+print vcm_start vcm_end vcm_low vcm_high
 .endc
 
 .end

@@ -103,6 +103,7 @@ lcm cm_level xota.cmfb 1e12
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 op
 let supply_level = v(vdda)
 set supply = "$&supply_level"

@@ -60,6 +60,7 @@ cw4 out_n vssa 5f
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 save v(out_p) v(out_n) v(vcm)
 tran 1n 1350n
 

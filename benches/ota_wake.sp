@@ -1,8 +1,9 @@
 * Amplifier wake-up and recovery
 
-* timing: 32 clocks of reset from en, 16 cycles of one-sided feedback, 2 clocks of reset
+* timing: 32 clocks of reset from en, 16 cycles of one-sided feedback, 2 clocks of reset,
+* then the first phi1 of the next reading
 .param tclk=62.5n tedge=0.5n tlate=2.5n
-.param ten=100n tread={ten+32*tclk} ncyc=16 trst2={tread+2*ncyc*tclk} tend={trst2+2*tclk}
+.param ten=100n tread={ten+32*tclk} ncyc=16 trst2={tread+2*ncyc*tclk} tnext={trst2+2*tclk}
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -32,16 +33,21 @@ rq1 q1_src q1 100
 vq2 q2_src 0 pulse(0 {vdd} {ten+tclk/2+tlate} {tedge} {tedge} {tclk/2-tlate-tedge} {tclk})
 rq2 q2_src q2 100
 
-* integrator reset, high except during the reading
-vrst rst_src 0 pwl(0 {vdd} {tread} {vdd} {tread+tedge} 0 {trst2} 0 {trst2+tedge} {vdd})
+* integrator reset, high except during the readings
+vrst rst_src 0 pwl(0 {vdd} {tread} {vdd} {tread+tedge} 0 {trst2} 0 {trst2+tedge} {vdd}
++ {tnext} {vdd} {tnext+tedge} 0)
 rrst rst_src rst 100
 
 * S_int opens on the rising edge of phi1 and closes just after the falling edge of phi2
-vsint s_int_src 0 pulse({vdd} 0 {tread} {tedge} {tedge} {1.5*tclk+tlate-tedge} {2*tclk} {ncyc})
+* and opens again for the next reading
+vsint s_int_src s_int_next pulse({vdd} 0 {tread} {tedge} {tedge} {1.5*tclk+tlate-tedge} {2*tclk} {ncyc})
+vsint_next s_int_next 0 pwl(0 0 {tnext} 0 {tnext+tedge} {-vdd})
 rsint s_int_src s_int 100
 
 * s_cm opens on the rising edge of phi2 and closes just after S_int opens
-vscm s_cm_src 0 pulse({vdd} 0 {tread+tclk} {tedge} {tedge} {tclk+1.6n-tedge} {2*tclk} {ncyc})
+* and opens again in the first phi2 of the next reading
+vscm s_cm_src s_cm_next pulse({vdd} 0 {tread+tclk} {tedge} {tedge} {tclk+1.6n-tedge} {2*tclk} {ncyc})
+vscm_next s_cm_next 0 pwl(0 0 {tnext+tclk} 0 {tnext+tclk+tedge} {-vdd})
 rscm s_cm_src s_cm 100
 
 * feedback select, from the middle of phi2 to the middle of phi1, always up
@@ -104,33 +110,43 @@ cw4 out_n vssa 5f
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 save v(out_p) v(out_n) v(vcm) i(vamp) i(vbias)
-tran 1n 4.225u
+tran 1n 4.32u
 let vd = v(out_p) - v(out_n)
 let vc = (v(out_p) + v(out_n))/2 - v(vcm)
 let iamp = i(vamp) + i(vbias)
 
-* end of the wake-up reset, 2.1 us
-meas tran wake_err find vd at=2.099u
-meas tran wake_cm find vc at=2.099u
+* Judge each reading's starting state after its reset has opened, 1 ns before the feedback
+* select moves in its first phi2. While the reset is closed it ties the outputs to vcm, so
+* an amplifier that is still waking up or recovering shows only once the reset opens.
+meas tran wake_err find vd at=2.1927u
+meas tran wake_cm find vc at=2.1927u
 
-* rails of the saturated reading, and the end of its reset
+* rails of the saturated reading, and the start of the next reading
 meas tran out_low min v(out_p) from=2.1u to=4.1u
 meas tran out_high max v(out_n) from=2.1u to=4.1u
-meas tran recover_err find vd at=4.224u
+meas tran recover_err find vd at=4.3177u
+meas tran recover_cm find vc at=4.3177u
 
 * supply current, off before en rises and on at the end of the wake-up reset
 meas tran i_off avg iamp from=50n to=95n
 meas tran i_on avg iamp from=1.6u to=2.09u
 
 * figures
-let err_wake = abs(wake_err)
-let err_recover = abs(recover_err)
-let settle_err_mv = 1000*(err_wake*(err_wake ge err_recover) + err_recover*(err_wake lt err_recover))
+* The error is the worst of the differential and the common-mode departure, because a
+* symmetric amplifier that has not woken still shows almost no differential error.
+let errors = vector(4)
+let errors[0] = abs(wake_err)
+let errors[1] = abs(recover_err)
+let errors[2] = abs(wake_cm)
+let errors[3] = abs(recover_cm)
+let settle_err_mv = 1000*vecmax(errors)
 let wake_cm_mv = 1000*abs(wake_cm)
+let recover_cm_mv = 1000*abs(recover_cm)
 let i_on_ua = 1e6*i_on
 let i_off_ua = 1e6*abs(i_off)
-print settle_err_mv wake_cm_mv i_on_ua i_off_ua out_low out_high
+print settle_err_mv wake_cm_mv recover_cm_mv i_on_ua i_off_ua out_low out_high
 rusage time
 .endc
 

@@ -67,14 +67,14 @@ xdut clk smp cmp_en ota_en int_rst phase fb_on up dac9 dac8 dac7 dac6 dac5 dac4 
 * of a 0 to vdd step divided by vdd. The rest is an estimate of the wire.
 * ck, controller clock pin and wire
 cck ck 0 10f
-* s_cm, X and A resets of both top switches and both CsR resets (85 fF) and wire
-cs_cm s_cm 0 100f
+* s_cm, X and A resets of both top switches and both CsR resets (226 fF) and wire
+cs_cm s_cm 0 245f
 * s_in, sampling gates of all 22 bottom-plate groups (196 fF) and wire along the array
 cs_in s_in 0 225f
 * s_int, S_int of both top switches and both CsR switches (116 fF) and wire
 cs_int s_int 0 130f
-* hold, summing-node holds of both top switches (6 fF) and wire
-chold hold 0 10f
+* hold, summing-node holds and X capacitor switches of both top switches (10 fF) and wire
+chold hold 0 14f
 * rst, both integrator reset switches (17 fF) and wire
 crst rst 0 20f
 * c1 and c2, one comparator clock inverter each (3 fF) and wire
@@ -110,6 +110,7 @@ cdn0 dn0 0 6f
 
 .control
 set num_threads=1
+option method=gear reltol=1e-4
 save v(vdda) v(s_cm) v(s_in) v(s_int) v(c2) v(q1) v(q2) v(dp9) v(dn9) v(dp0) v(dn0)
 tran 10p 1045n 0 50p
 

@@ -9,14 +9,26 @@ xmip s_intb s_int vdda vdda sg13_lv_pmos w=3u l=0.13u
 xmin s_intb s_int vssa vssa sg13_lv_nmos w=1u l=0.13u
 
 * X reset to vcm
-* Minimum length, because X swings to within 30 mV of ground in the first trials and a
-* long, low-Vth NMOS leaks 64 nA there at ff_hot. 12 um still gives 1.7 kOhm at ss_cold.
-xmxn x s_cm vcm vssa sg13_lv_nmos w=12u l=0.13u
+* Minimum length, because a long NMOS has a lower Vth and leaks more with its gate at 0 V.
+* Near vcm at ss_cold the NMOS carries nearly all the current. 24 um settles X within the
+* half clock after the mid-phi1 pattern change there.
+xmxn x s_cm vcm vssa sg13_lv_nmos w=24u l=0.13u
 xmxp x s_cmb vcm vdda sg13_lv_pmos w=12u l=0.13u
 
 * A reset to vcm
-xman a s_cm vcm vssa sg13_lv_nmos w=12u l=0.13u
+* 36 um brings A back from its 0.5 V pattern step within the half clock at ss_cold. Its
+* leakage reaches X divided by about 32, and its 41 fF on A is part of the array's trim.
+xman a s_cm vcm vssa sg13_lv_nmos w=36u l=0.13u
 xmap a s_cmb vcm vdda sg13_lv_pmos w=12u l=0.13u
+
+* X capacitor, in conversion only
+* About 6 Cu narrows the swing of X, so that a full-scale input leaves it 90 mV above
+* vssa. The off NMOS switches leak about 7 times less there than at 20 mV at ff_hot.
+* In test mode hold is low and the switch leaves the bottom plate floating, so the capacitor
+* neither loads the integrator nor scales the amplifier's offset into the readings.
+xcx x x_cap_bottom cap_cmim w=17.6u l=17.6u
+* 2 um puts well under 1 kOhm in series with 0.47 pF
+xmxc x_cap_bottom hold vssa vssa sg13_lv_nmos w=2u l=0.13u
 
 * integrating switch, X to the summing node
 * 20 um for 1 kOhm at 0.5 V at ss_cold
