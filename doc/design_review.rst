@@ -154,3 +154,252 @@ transistor-level runs. The last column gives the state of the first cut.
        offset and noise from the comparator benches.
      - comparator, comparator_noise
      - Open for the model.
+
+Review of the first cut
+-----------------------
+
+The first cut (every block on transistors, the controller co-simulated, benches at three
+corners on the schematic) was read block by block, and a reviewer with no part in the design
+worked the test-mode cycle at ss_cold. Each finding below carries its failing case and the run
+that shows the repair, recorded under runs/ with its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - F1
+     - The MSB reading did not finish in two runs of two hours, and adc_dc took 47 minutes of
+       its 60-minute limit. ngspice cuts trtol to 1 in a circuit with an XSPICE device, and the
+       global gear integration with reltol 1e-4 doubled the time again.
+     - serious
+     - Benches with the controller set ``xtrtol=7``. The global options are gone, and each
+       bench sets its own. adc_dc uses gear with reltol 1e-3 and a 10 ns step limit, the MSB
+       reading gear with reltol 1e-3. Each looser setting was compared once at tt with the
+       tighter one. Trapezoidal integration moved two adc_dc codes and was not adopted.
+     - runs/adc_dc_tt.md, runs/mct_msb_tt.md
+     - Partly met. adc_dc keeps reltol 1e-4, because reltol 1e-3 moved codes by up to three at
+       ss_cold, and takes about 26 to 28 CPU minutes at tt against the 12 aimed at. The MSB
+       reading takes 83 to 91 CPU minutes at tt (gear, reltol 1e-3), against 70.
+   * - F2
+     - At ff_hot the array's DNL was 0.524 LSB (0.028 at tt) and adc_dc's error 1.66 LSB at
+       -0.93 V. The x_leak bench shows the cause: with X at 20 mV the off minimum-length NMOS
+       of the X reset and S_int leak 45 nA from vcm into X at ff_hot (5.2 nA at 100 mV, 1.2 nA
+       at tt), and a full-scale bit 9 step takes X to 20 mV. The bit 9 step came out 0.11 %
+       short against 0.007 % at tt.
+     - serious
+     - A capacitor of about 6 Cu on each X, switched in only in conversion, narrows the swing
+       of X so that it stays about 90 mV above vssa, where the switches leak about 7 times
+       less.
+     - cdac and adc_dc at every corner, x_leak, runs/top_plate.md
+     - Fixed. On the extracted array the cdac DNL is 0.079 LSB at ff_hot and 0.027 at tt, and
+       adc_dc's worst error is 0.46 LSB at every corner.
+   * - F3
+     - ota_wake judged the outputs while the reset tied them together, so a slow or unbiased
+       amplifier passed.
+     - moderate
+     - The bench judges the state a reading starts from, 94 ns after the reset opens, both
+       after the wake and after a saturated reading. Because the bench is symmetric, an
+       amplifier that has not woken still shows little differential error, so the figure is
+       the worse of the differential and the common-mode departure from vcm. A scratch copy
+       with the wake cut to two clocks reads 248 mV against 17 mV as designed (tt).
+     - ota_wake at every corner, runs/ota_wake.md
+     - Fixed in the bench. The figure first missed at ff_hot (29 mV, then 39 mV after the
+       top-plate repairs). A sixth finger in each fixed sink of the OTA and a vcm divider four
+       times stiffer bring it to 12.70, 6.85 and 13.48 mV at tt, ss_cold and ff_hot.
+   * - F4
+     - The switched-capacitor common-mode loop and the two booster loops had no stability
+       figure.
+     - moderate
+     - Probes at each loop's break inside the OTA, and ota_loop prints pm_cm_deg and
+       pm_boost_deg by double injection in every state.
+     - ota_cm_pm and ota_boost_pm at every corner, runs/ota_inner_loops.md
+     - Met on the schematic: worst 87.4 and 61.3 degrees, both at ss_cold.
+   * - F5
+     - In test mode vcm sits at 0.51 to 0.53 V and dips by about 80 mV when the array returns
+       to pattern A under reset, so the first reading starts on a moving common mode.
+     - moderate
+     - None for the counts. vcm sets only the common mode: every top plate of both sides
+       resets to it, and the width and feedback charges do not depend on it. The MSB reading at
+       tt gives 80 and 48 with vcm from the divider and from an ideal source. The divider is
+       still about four times stiffer now (12 kOhm, 21 uA from the reference at tt), because through the
+       closed reset it carried the OTA's common-mode imbalance during the wake (F3).
+     - runs/vcm.md, the agree rows once the model exists
+     - Recorded as costing nothing at tt, with the 46 kOhm divider. The corners wait for the
+       agree rows.
+   * - F6
+     - spice/phase_gen.sp was written by a script, with 176 devices named xm1 to xm176 and no
+       reason beside any size.
+     - moderate
+     - Written by hand as one file with its gates as subcircuits and a reason beside each
+       timing-critical size. The generator is gone.
+     - the phase_gen bench, runs/phase_gen.md
+     - Fixed. The same 176 devices, and the same five ordering margins at tt to the last
+       printed digit.
+   * - F7
+     - At ss_cold node A was not back at vcm when phi1 ended. The residue bench, from the
+       array, bit switches, top-plate switches and phase generator, leaves 0.435 LSB on X at
+       the end of every phi1 of the MSB reading (0.0009 at tt), because near vcm only the
+       12 um A reset NMOS conducts at ss_cold.
+     - serious
+     - A reset NMOS 36 um and X reset NMOS 24 um at minimum length. The 41 fF they put on A
+       is part of the array's trim. A project row, top_residue, holds the residue under
+       0.03 LSB (about one count of a reading) at every corner.
+     - residue at every corner, runs/top_plate.md
+     - Fixed. The residue is 0.0086, 0.0082 and 0.0094 LSB at tt, ss_cold and ff_hot, and at
+       most 0.0104 LSB in the crossings.
+   * - F8
+     - The kit's MIM law has a perimeter term, so CsR over Cu is 0.2537 and the feedback spans
+       4.06 LSB.
+     - moderate
+     - The model takes the ratio from the kit's capacitance law.
+     - agreement
+     - Open until the model exists.
+
+Review of the changed plan
+--------------------------
+
+The repair of F2 and F7 changed the plan: a capacitor on each X and wider resets. A reviewer
+who saw only the specification and the changed plan looked for faults it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - V1
+     - With the X capacitor always connected, the charge that the OTA offset leaves every cycle
+       grows with the capacitance reset in phi1. At the 3.9 mV offset limit it is 2.48 LSB
+       against 2.10 LSB, so widths above 1.52 LSB clip. An MSB width of 1.75 LSB, allowed by the
+       DNL row, reads 131.7 and clips, and about 19 % of 100 self-test instances would hold a
+       clip.
+     - serious
+     - The X capacitor's bottom plate goes to vssa through an NMOS driven by hold, which is high
+       only while the test circuitry is off. In test mode the capacitor floats and X is as
+       before.
+     - top_residue and the ota benches in test mode. The model will convert the offset to LSB
+       with the capacitance reset in phi1.
+     - Fixed in the circuit. The model case (a 1.75 LSB width at the offset limit) waits for the
+       model.
+   * - V2
+     - The 59.3 dB SNDR estimate uses the comparator noise budgeted at ss_cold. With noise
+       scaling with kT, 0.5 mV at ff_hot is 0.61 mV at the input after the X capacitor's
+       attenuation, which gives 58.6 dB against the 59 dB stretch row.
+     - minor
+     - Budget the comparator noise at every corner (about 0.45 mV at ff_hot). The model will
+       take noise and attenuation at the corner of its run.
+     - comparator_noise at ff_hot, the model's sndr_db
+     - Open for the model. The stretch row gates nothing.
+   * - V3
+     - The plan gives kT/C at X, 0.05 mV, not referred to the input through the attenuation
+       (0.063 mV at 27 C, 0.072 mV at 85 C).
+     - minor
+     - The model takes kT/C from the total capacitance on X in conversion and refers it to the
+       input at the corner's temperature.
+     - the model
+     - Open for the model.
+   * - V4
+     - With the capacitor always on X the feedback factor in phi2 fell to 0.047, which makes the
+       integrator leakage about 21/A, not 18/A.
+     - minor
+     - The capacitor is off in test mode (V1), so the factor is about 0.055 again.
+     - ota_loop
+     - Fixed with V1.
+
+The reviewer found the reset sizes sound: 511 Ohm (X) and 290 Ohm (A) at ss_cold, an A step of
+0.5 V settled within 30 ns, injection equal on P and N, the A reset's 4 fF of voltage-dependent
+capacitance divided by 32 at X, and a positive full-scale input taking A to -13 mV for the MSB
+clocks at ff_hot, where the wider A reset leaks about 0.17 LSB into a conversion. The load on the
+s_cm driver rises from 90 fF to 226 fF, so the phase generator's margins are run again with it
+(runs/crossings.md).
+
+Review of the second change
+---------------------------
+
+The repair of F3 made the vcm divider about four times stiffer, and V1 switched the X capacitor
+into conversion only. A second reviewer, again given only the specification and the changed
+plan, looked for faults it could show with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - V5
+     - The divider draws 18 to 27 uA from vrefp. If the reference pins counted as analog supply,
+       vdda, vrefp switching and the divider would reach 54 uW at tt against 50 uW.
+     - moderate
+     - None. The specification's power row is the power from the analog supply, which the
+       adc_dc bench measures on vdda. The reference power is reported apart. A divider switched
+       to its low resistance only in test mode would save the reference current in conversion
+       and remains an option.
+     - adc_dc power_uw and vref_power_uw
+     - Closed as not a fault of the row. The reference current is in the README.
+   * - V6
+     - hold has no defined order against s_cm in the plan. If hold fell mid-conversion with X at
+       0.09 V and 0.91 V, the capacitor plates would float at about 0.4 V, and if hold then rose
+       while X floated, about 110 fC (44 LSB) would land on one side of a conversion.
+     - moderate
+     - None needed in the circuit. hold follows ota_en, which the controller changes only on
+       entering the wake, at the same edge as it closes the resets (s_cm), or when a test ends,
+       after which the next conversion starts with four clocks of tracking and s_cm closed. An
+       entry in the middle of a conversion abandons that conversion without a code. The
+       reviewer measured what such an entry costs the test: 0.69 and 0.37 counts.
+     - the controller testbench, which abandons a frame when tm rises, and mct_msb, which enters
+       test mode mid-conversion
+     - Sound by the controller's sequence. A check of the hold and s_cm order waits for the
+       agree bench's ordering margins.
+   * - V7
+     - In test mode the floating bottom plate of the X capacitor passes about 99 % of any charge
+       coupled onto it to X. A switched net with 1 fF to that plate moves a measured width by
+       0.4 LSB, which conversion does not see.
+     - moderate
+     - Extend the 0.25 fF rule to the capacitor's bottom plate, shield its Metal5 plate with
+       vssa, and extract top_switch with the array when it is drawn.
+     - extraction of top_switch
+     - Open. top_switch is not drawn yet.
+   * - V8
+     - A divider of w = 0.5 um, l = 8.5 um gives vcm a mismatch of 9.3 mV sigma, which at 3
+       sigma takes X 28 mV closer to vssa at full scale.
+     - minor
+     - The same 17 squares drawn 2 um wide (w = 2 um, l = 34 um), about 2 mV sigma.
+     - ota_wake and adc_dc at every corner
+     - Fixed in the circuit.
+   * - V9
+     - The plan gave the divider's current and resistance at tt under a column of ss_cold
+       budgets (22 uA, 11.5 kOhm), against 12 uA and 20 kOhm at ss_cold.
+     - minor
+     - State the range. The committed divider gives 21, 14 and 32 uA and 12, 18 and 8 kOhm at
+       tt, ss_cold and ff_hot.
+     - an operating-point run of vcm_gen
+     - Fixed in the netlist's comment.
+   * - V10
+     - The divider's current through the reference source impedance shrinks the span by
+       2 I Rs. With 50 Ohm per pin that is 0.83 LSB at 0.9 of full scale at tt and 1.26 LSB at
+       ff_hot.
+     - minor
+     - The reference sources must stay under about 10 Ohm per pin (0.25 LSB at ff_hot). The
+       benches use 5 Ohm.
+     - adc_dc (5 Ohm per pin)
+     - Open for the datasheet, which will state the reference impedance.
+
+The reviewer found sound: the rhigh current density and minimum length, equal temperature
+coefficients (vcm is 0.500 V at every corner), the divider's kT/C noise (common to every reset
+level), vcm settling within 45 to 109 ns, the 397 Ohm switch of the X capacitor at ss_cold, the
+edges of hold when timed as the controller times them, its 7 fF of gate load, and the phi2
+feedback factor of 0.055 with the capacitor floating.

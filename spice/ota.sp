@@ -73,9 +73,13 @@ xpcn outn bias_pc fold_n vdda sg13_lv_pmos w=14u l=0.4u ng=2
 xncp outp gate_p sink_p vssa sg13_lv_nmos w=12u l=0.5u ng=2
 xncn outn gate_n sink_n vssa sg13_lv_nmos w=12u l=0.5u ng=2
 
-* sinks, one half fixed and one half under common-mode control
-xsfp sink_p bias_n vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
-xsfn sink_n bias_n vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
+* sinks, six fixed fingers and five under common-mode control
+* The fixed fingers must take what the folding stage leaves, because the closed integrator
+* reset holds the outputs at vcm and hides a shortfall from the CMFB. With five, 3 uA a side
+* went through the reset into vcm at ff_hot, and the output common mode stood 39 mV off
+* once the reset opened. The sixth finger leaves about 0.5 uA a side.
+xsfp sink_p bias_n vssa vssa sg13_lv_nmos w=15u l=2u ng=6
+xsfn sink_n bias_n vssa vssa sg13_lv_nmos w=15u l=2u ng=6
 xscp sink_p cmfb_gate vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
 xscn sink_n cmfb_gate vssa vssa sg13_lv_nmos w=12.5u l=2u ng=5
 

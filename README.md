@@ -13,45 +13,51 @@ Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measure
 
 ## Quick start
 
-You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3.11 with numpy, scipy, matplotlib and pytest comes from `requirements.txt`.
+You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the array layout), and `signoff`, the project's sign-off command, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3.11 with numpy, scipy, matplotlib and pytest comes from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make run` | builds the controller and converts eight DC inputs on transistors at tt, then prints the codes |
 | `make test` | runs pytest, the controller testbench and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make msb` | reads the MSB transition direct and inverted on transistors at tt and prints the count pair (about 85 CPU minutes, outside CI) |
+| `make msb` | reads the MSB transition direct and inverted on transistors at tt and prints the count pair (about 90 CPU minutes, outside CI) |
 
 `bash .ci/run` installs what the tests need on a fresh machine and then calls `make test`.
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), with nominal devices unless a row says samples. The array is the schematic with estimated wire loads, not an extracted layout. The adc_dc, cdac, ota and logic rows come from `signoff run signoff/shemta.toml`, which `make test` runs. No row of the sign-off uses mct_msb, comparator or comparator_noise, so those figures come from `signoff sim signoff/shemta.toml BENCH --corner tt` (`make msb` for mct_msb).
+The capacitor array is drawn by `layout/cdac_array.py` and every bench of the converter (cdac, adc_dc, residue, the OTA benches and mct_msb) simulates its extracted netlist, capacitance only. All other blocks are schematics. The figures use nominal devices unless a row says samples. The adc_dc, cdac, residue and OTA rows come from `signoff run signoff/shemta.toml`, which `make test` runs, and were made again by `signoff sim signoff/shemta.toml BENCH --corner CORNER --samples 0` as listed in runs/. No row of the sign-off uses mct_msb, comparator, comparator_noise or phase_gen, so those figures come from `signoff sim` (`make msb` for mct_msb).
 
 | Figure | tt | ss_cold | ff_hot | Limit or budget | Bench |
 |---|---|---|---|---|---|
-| DC error, worst of eight conversions | 0.46 LSB | 0.46 LSB | 1.66 LSB | 2 LSB | adc_dc |
-| vdda power at 1 MS/s, test circuitry off | 6.2 uW | 4.7 uW | 9.2 uW | 50 uW at tt | adc_dc |
-| vrefp power, reported apart | 12.6 uW | 12.0 uW | 14.2 uW | | adc_dc |
-| node A, lowest and highest | 0.009 V, 0.985 V | 0.002 V, 0.979 V | 0.010 V, 0.985 V | | adc_dc |
-| array DNL from the bit weights | 0.028 LSB | 0.025 LSB | 0.524 LSB | 0.75 LSB | cdac |
-| array INL from the bit weights | 0.032 LSB | 0.017 LSB | 0.298 LSB | 1.5 LSB | cdac |
-| array DNL and INL, worst of 10 mismatch samples | 0.347 LSB, 0.188 LSB | | | 0.75 LSB, 1.5 LSB | cdac |
-| OTA DC gain in the integrator loop | 70.1 dB | 68.9 dB | 70.9 dB | 60 dB | ota_loop |
-| loop phase margin, worst of phi1 and phi2 | 67.9 deg | 67.2 deg | 68.6 deg | 60 deg | ota_loop |
-| OTA offset, worst of 10 samples | 1.74 mV | | | 3.9 mV | ota_offset |
+| DC error, worst of eight conversions | 0.46 LSB | 0.46 LSB | 0.46 LSB | 2 LSB | adc_dc, extracted array |
+| vdda power at 1 MS/s, test circuitry off | 6.35 uW | 4.77 uW | 9.38 uW | 50 uW at tt | adc_dc, extracted array |
+| array DNL from the bit weights | 0.027 LSB | 0.080 LSB | 0.079 LSB | 0.75 LSB | cdac, extracted array |
+| array INL from the bit weights | 0.024 LSB | 0.051 LSB | 0.090 LSB | 1.5 LSB | cdac, extracted array |
+| residue on X at the end of phi1, MSB reading | 0.0086 LSB | 0.0082 LSB | 0.0094 LSB | 0.03 LSB (project row) | residue, extracted array |
+| drawn array alone, DNL | 0.012 LSB | | | 0.75 LSB | array (signoff/cdac_array.toml) |
+| worst coupling from a switched net to X, beyond the units' own share | 0.111 fF (b_n9 to x_p) | | | 0.25 fF | scripts/array_coupling.py on `signoff extract` |
+| OTA DC gain in the integrator loop | 70.2 dB | 69.1 dB | 70.9 dB | 60 dB | ota_loop |
+| OTA offset, worst of 10 samples at each corner | 1.22 mV | 1.31 mV | 1.12 mV | 3.9 mV | ota_offset |
+| loop phase margin, worst of phi1 and phi2 | 68.0 deg | 67.4 deg | 68.6 deg | 60 deg | ota_loop |
+| common-mode loop phase margin | 92.9 deg | 93.0 deg | 93.0 deg | 45 deg | ota_loop |
+| booster loop phase margin, worst booster | 62.1 deg | 61.4 deg | 62.6 deg | 45 deg | ota_loop |
+| output error 94 ns after the reset opens | 12.7 mV | 6.8 mV | 13.5 mV | 20 mV | ota_wake |
 | MSB reading on transistors, direct and inverted counts | 80, 48 | | | | mct_msb |
-| MSB width from the counts, (N_d − N_i)/32 | 1.00 LSB (count_diff 32) | | | within 8 counts of 32 × 0.987 LSB = 31.6, the cdac weights at tt | mct_msb |
-| smallest ordering margin of the test-mode switches | 2.18 ns | | | 0.5 ns budget | mct_msb |
+| smallest ordering margin of the test-mode switches | 2.23 ns | | | 0.5 ns budget | mct_msb |
+| smallest ordering margin of the phase generator alone | 1.68 ns | 1.82 ns | 1.68 ns | 0.5 ns budget | phase_gen |
 | SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns budget | comparator |
-| SAR comparator energy a decision | 165 fJ | | | 0.3 pJ budget | comparator |
 | comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV budget | comparator_noise |
-| controller testbench | 161660 checks, 0 failures, 0 unknown after reset | | | | logic |
+| controller testbench | 161660 checks, 0 failures | | | | logic |
 
-The whole sign-off run (`make test`) made every adc_dc, cdac and OTA figure above again, at the three corners and with the mismatch samples, in 28 minutes on 8 cores (157 CPU minutes, the whole of `.ci/run` in a clean clone). The figures are those of the earlier run, except the tt power, now 6.22 uW. Its OTA offset over 30 samples (10 at each corner) is 1.81 mV at worst. The ff_hot DC error is largest at the -0.93 V input, where X falls to about 30 mV in the first trial. Leakage of the top-plate switches is the likely cause, not yet shown (see doc/failures.md).
+The drawn array measures 193.3 um by 173.3 um (33,499 um2) with 170 dummy units, and passes the kit's DRC and LVS in `signoff run signoff/cdac_array.toml`. Magic extracts each unit's top-plate fringe to its own bottom plate as a separate capacitor (0.78 fF a unit, 12.6 fF from bit 9 to its own X). That charge scales with the units exactly like the MIM, so the coupling figure counts only what exceeds it and what reaches the other side's X. The trim MIM on each A (5.88 um) makes C_A 31 bridges, counting 41 fF of the top-plate switches on A.
 
-CPU time of one run at tt, one ngspice thread: adc_dc 28 min with trtol restored (47 min of wall time before, runs/adc_dc_tt.md), mct_msb 83 min, cdac 2.3 min, ota_wake 89 s, ota_loop 12 s, ota_offset 6 to 10 s a sample, comparator 4 s, logic 2 s.
+The MSB reading gives count_diff 32 against 31.6 from the cdac weights at tt, and reads the same with vcm from an ideal source (runs/vcm.md). The vcm divider draws 21 uA from vrefp at tt (14 uA at ss_cold, 32 uA at ff_hot), so keep each reference's source impedance under about 10 Ohm: the divider current through it shrinks the span by 2 I Rs. The crossings (ss at 85 C, ff at 1.08 V and 85 C, ff at -40 C, ss devices with bcs passives, ff devices with wcs passives) are in runs/crossings.md.
 
-What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, the array layout, the planted faults, the datasheet and the crossing runs) is listed in `signoff/pending`, which `make test` prints.
+The whole sign-off (`make test`, inside `.ci/run`) runs every row at the three corners with the mismatch samples and the planted faults. Its longest runs are adc_dc at each corner, about 26 to 28 CPU minutes each at one thread, so it needs about half an hour of wall time on 8 cores. The crossings showed that the OTA's output common mode after the reset is not robust: at ss 85 C, at ff 1.08 V 85 C and at ff -40 C the ota_wake figure reads 23 to 57 mV against 20 mV (runs/crossings.md, listed in `signoff/pending`).
+
+CPU time of one run at tt, one ngspice thread: adc_dc 26 to 28 minutes, mct_msb 83 to 91 minutes, residue about 4 minutes, cdac about 3 minutes, ota_wake 2 to 5 minutes, ota_loop 85 s, phase_gen about 2 minutes, comparator 4 s, logic 2 s. The array's whole analog configuration takes under 20 s.
+
+What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, two planted faults and the datasheet) is listed in `signoff/pending`, which `make test` prints.
 
 ## Conversion
 
@@ -82,8 +88,9 @@ A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, w
 | rtl/ | `controller.sv` and its self-checking testbench |
 | benches/ | ngspice decks |
 | shemta/ | Python product code: linearity and the cdac post script |
-| scripts/ | the generator of `spice/cdac_array.sp`, whose output is committed |
-| tests/ | pytest |
-| signoff/ | `shemta.toml`, the locked limits and `pending` |
-| doc/ | `design_review.rst`, `failures.md` |
+| scripts/ | the generator of `spice/cdac_array.sp`, whose output is committed, and `array_coupling.py`, which reads the extracted array's coupling to X and sizes the trim |
+| layout/ | `cdac_array.py`, which draws the capacitor array with klayout.db into `build/cdac_array.gds` (`--png` also writes `doc/cdac_array.png`) |
+| tests/ | pytest, and faults/ with the planted test bugs |
+| signoff/ | `shemta.toml`, `cdac_array.toml` (the drawn array), the locked limits and `pending` |
+| doc/ | `design_review.rst`, `failures.md`, `cdac_array.png` (the array layout) |
 | runs/ | records of runs made outside CI, each with its command |

@@ -64,3 +64,33 @@ The unity-gain frequency was 296 MHz. A wider input pair, more tail current and 
 
 ## MSB reading too slow to finish (mct_msb, tt)
 Two runs of the 36.5 us reading were stopped by a 120-minute limit with no counts. ngspice cuts trtol from 7 to 1 in any circuit with an XSPICE device, which halves every time step, and the global gear integration with reltol = 1e-4 halves it again. The bench now sets `xtrtol=7` and reltol = 1e-3 in its own control block and finishes in about 83 CPU minutes at tt with 80 and 48, the same counts as with reltol = 1e-4 (runs/mct_msb_tt.md). adc_dc took 47 minutes of its 60-minute limit in the sign-off run for the same reason. It now sets `xtrtol=7` alone and gives the same eight codes at tt in 28 CPU minutes (runs/adc_dc_tt.md).
+
+## Leakage onto X at ff_hot (cdac and adc_dc, ff_hot)
+The bit 9 step of the cdac bench came out 0.11 % short at ff_hot, which gave 0.524 LSB of DNL, and adc_dc read 1.66 LSB off at -0.93 V. A full-scale step takes X to 20 mV, where the off minimum-length NMOS of the X reset and of S_int, with their gates at 0 V, leak 45 nA from vcm into X (x_leak bench). A capacitor of about 6 Cu on each X, connected only in conversion, keeps X about 90 mV above vssa, where they leak about 7 times less.
+
+## Node A not reset at ss_cold (residue, ss_cold)
+The residue bench left 0.435 LSB on X at the end of every phi1 of the MSB reading at ss_cold and 0.0009 LSB at tt. Near vcm at ss_cold only the NMOS of the A reset conducts, and 12 um did not bring A back from its 0.5 V pattern step within the half clock. A 36 um A reset and a 24 um X reset leave under 0.001 LSB. The 22 fF they add on A went into the array's trim.
+
+## Trapezoidal integration in adc_dc (adc_dc, tt)
+With trapezoidal integration, reltol 1e-3 and trtol 7, two of the eight codes moved by one (200 for 199, 321 for 322) against the run with gear. Gear with reltol 1e-3 kept all eight codes, so adc_dc uses gear.
+
+## LSB scale of the residue bench (residue, ff_hot)
+The first version of the bench scaled the residue by a bit 0 step taken with every bit low, which leaves X 20 mV above vssa. At ff_hot X leaked during the step and the scale read 2.64 mV instead of 1.8 mV. The step is now taken with bit 9 high, which keeps X near vcm.
+
+## X capacitor in test mode (design review of the changed plan)
+With the X capacitor always connected, the offset charge of the OTA, which grows with everything reset in phi1, reached 2.48 LSB a cycle at the offset limit, so widths above 1.52 LSB would clip. The capacitor's bottom plate now goes to vssa through a switch on hold, which is open in test mode.
+
+## ota_wake with a cut wake-up (ota_wake, tt)
+Judged after the reset opens, the differential error of an amplifier woken only two clocks before the reading was 1.7 mV, because the bench is symmetric. Its output common mode was 248 mV from vcm, so the figure now takes the worse of the two.
+
+## reltol 1e-3 in adc_dc at ss_cold (adc_dc, ss_cold)
+With gear and reltol 1e-3 the eight codes matched the run with reltol 1e-4 at tt, but at ss_cold several codes moved by up to three (3.06 LSB against 0.54). The same settings did it on the design before the repair. adc_dc keeps reltol 1e-4 and sets only trtol back to 7, and a looser setting is now compared at ss_cold as well as at tt.
+
+## Output common mode after the reset (ota_wake, ff_hot)
+Judged after the reset opens, the output common mode stood 29 mV from vcm at ff_hot, and 39 mV once the top-plate resets were widened. The fixed sinks took about 3 uA a side less than the folding stage leaves them. The closed integrator reset hid the shortfall from the CMFB and pushed it into vcm, which rose to 0.56 V, so both had to recover when the reset opened. Ideal CMFB switches changed the figure by only 4 mV, so the earlier note that blamed switch injection for the remaining offset does not hold at ff_hot. A sixth finger in each fixed sink brings it to 19.2 mV.
+
+## vcm during the wake (ota_wake, ss_cold)
+With the sixth sink finger ff_hot passed but ss_cold read 22.9 mV, almost all of it after the 32-clock wake and only 6.2 mV after the 2-clock reset of a saturated reading. Through the closed reset the OTA's common-mode imbalance flowed into vcm for the whole wake, and the 46 kOhm divider let vcm move. A divider of about 12 kOhm (21 uA from the reference at tt) brings ss_cold to 8.4 mV and ff_hot to 14.3 mV in the scratch runs, and the committed one is drawn 2 um wide to keep the mismatch of vcm near 2 mV.
+
+## Output common mode at the crossings (ota_wake, crossings)
+With six fixed sink fingers and the stiffer divider the three corners read 6.8 to 13.5 mV, but the crossings read 23.2 mV at ss 1.08 V 85 C, 45.6 mV at ff 1.08 V 85 C and 56.5 mV at ff 1.32 V -40 C, of either sign. The fixed sinks and the folding stage track each other only near the three corners, and the closed reset still carries the difference. It is listed in signoff/pending. The repair is a CMFB that carries no current in the reset state, or a larger controlled share of the sinks.

@@ -12,4 +12,15 @@ ngspice cuts trtol from 7 to 1 in any circuit that holds an XSPICE device, so th
 | u1 (adopted) | `signoff sim build/scratch/dc_u1.toml adc_dc --corner tt --out build/run_dc_u1` | gear, reltol 1e-3, trtol 7, step limit 10 ns | 35, 199, 322, 455, 578, 727, 860, 972 | 0.46 | 6.3509 | 778 s |
 | u2 | `signoff sim build/scratch/dc_u2.toml adc_dc --corner tt --out build/run_dc_u2` | gear, reltol 1e-3, trtol 7, abstol 1e-10, vntol 1e-5 | 35, 199, 322, 455, 578, 727, 860, 972 | 0.46 | 6.3478 | 836 s |
 
-Trapezoidal integration moved two codes by one, so it is not used. u1 keeps every code of the tightest run, and the bench now uses its settings (gear and reltol 1e-3 in its own control block, with the 10 ns step limit on the tran line). Its power reads 2 % above the run with reltol 1e-4, against a 50 uW limit. t1 to u2 ran side by side with up to 28 other single-thread simulations on 8 cores, so their CPU times are somewhat high. The CPU time of the sign-off runs of adc_dc after the repairs is in the README.
+Trapezoidal integration moved two codes by one, so it is not used. u1 kept every code at tt and was adopted first, but the same settings failed at ss_cold on the repaired design, so the bench went back to reltol 1e-4 with trtol 7 (xa). The ss_cold runs below are on the repaired design (wider resets, switched X capacitor, extracted array), each with the codes of the eight inputs. Their configurations are scratch copies of signoff/shemta.toml pointing at copies of the deck that differ only in the control lines.
+
+| Run | Command | Settings | Codes | err_max_lsb | CPU time |
+|---|---|---|---|---|---|
+| loose | `signoff sim signoff/shemta.toml adc_dc --corner ss_cold --samples 0 --out build/run_adc_ss_cold` with the u1 settings | gear, reltol 1e-3, trtol 7, step limit 10 ns | 35, 200, 321, 456, 575, 724, 861, 971 | 3.06 | 642 s |
+| p | `signoff sim build/ss/p.toml adc_dc --corner ss_cold --out build/ss/run_p` | gear, reltol 1e-3, trtol 7 | 36, 200, 322, 458, 580, 727, 861, 971 | 2.82 | 739 s |
+| tight | `signoff sim build/ss/tight.toml adc_dc --corner ss_cold --out build/ss/run_tight` | gear, reltol 1e-4, trtol 7 (as committed) | 35, 199, 322, 455, 578, 726, 860, 972 | 0.54 | 1530 s |
+| q | `signoff sim build/ss/q.toml adc_dc --corner ss_cold --out build/ss/run_q` | gear, reltol 1e-4, trtol 7, step limit 10 ns | 35, 199, 322, 455, 578, 727, 860, 972 | 0.46 | 1566 s |
+
+The same loose settings on the design of commit 7958966 also gave 2.54 LSB at ss_cold (`build/ss/olddesign.toml`), so the error comes from reltol 1e-3, not from the repair. The power figures of the tight and old-design runs are void, because a diagnostic current source of a parallel design run was in the OTA netlist when they started. It joins the two ideal supplies and moves no node. A comparison at tt alone did not show this, so each looser setting is now compared at ss_cold too.
+
+The 10 ns step limit did not save time with reltol 1e-4 (q against tight), so the bench keeps the tran line as it was. With every run at one thread on a shared machine, the CPU time of adc_dc at tt is about 26 to 28 minutes with these settings, against the 12 minutes that were aimed at.

@@ -40,3 +40,12 @@ r3 and the committed run gave the same figures, as they should, and the tighter 
 | 4 | scratch copy with `option method=trap`, trtol 1 | ended with the session after about 65 CPU minutes, no figures |
 | 5 | scratch copy with `option method=trap reltol=1e-3`, trtol 1 | ended with the session after about 20 CPU minutes, no figures |
 | 6 | as run 5 with `chgtol=1e-15` and a 2 ns print step | ended with the session after about 20 CPU minutes, no figures |
+
+## Step limit, and the repaired design
+
+| Run | Command | Design | Settings | count_d, count_i | margin_ns | CPU time |
+|---|---|---|---|---|---|---|
+| t1 | `signoff sim build/f1/msb_tmax.toml mct_msb --corner tt --out build/f1/run_msb_tmax` | commit 7958966 (scratch configuration with its top_switch and array) | gear, 1e-3, 7, step limit 10 ns | 80, 48 | 2.18 | 4752 s |
+| f5 | `signoff sim signoff/shemta.toml mct_msb --corner tt --out build/f5/run_real` | repaired top-plate switches, extracted array, OTA of commit b8fc686 | gear, 1e-3, 7 (as committed) | 80, 48 | 2.23 | 5463 s |
+
+A 10 ns step limit saved 4 % against r3, so the tran line stays as it was. The repaired design reads the same counts as before with 0.05 ns more ordering margin. Its CPU time ran on a machine with more than eight single-thread simulations at once, so it is high against r3. With gear and reltol 1e-3 adc_dc moved codes at ss_cold (runs/adc_dc_tt.md), so the MSB reading's looser reltol holds at tt only until it is compared at ss_cold.

@@ -45,6 +45,8 @@ On the extracted array with the adopted top-plate switches (X capacitor switched
 |---|---|---|---|---|
 | cdac dnl_max_lsb | 0.0273 | 0.0796 | 0.0787 | 0.75 |
 | cdac inl_max_lsb | 0.0235 | 0.0513 | 0.0900 | 1.5 |
-| residue residue_lsb | 0.0085 | 0.0077 | 0.0093 | 0.03 (top_residue) |
+| residue residue_lsb | 0.0086 | 0.0082 | 0.0094 | 0.03 (top_residue) |
+| adc_dc err_max_lsb | 0.46 | 0.46 | 0.46 | 2 |
+| adc_dc power_uw | 6.35 | 4.77 | 9.38 | 50 at tt |
 
-The nominal DNL at ff_hot is 0.051 LSB above tt, against 0.496 before. The adc_dc figures after the repair are in the README, from the sign-off run.
+The nominal DNL at ff_hot is 0.051 LSB above tt, against 0.496 before, and the adc_dc error at ff_hot fell from 1.66 LSB to 0.46 LSB, the same eight codes as at tt. The residue rows ran with the committed vcm divider. The adc_dc runs (1616 to 1688 CPU seconds each) started before the divider was drawn 2 um wide, with the same 17 squares at 0.5 um, which the conversion codes do not see.
