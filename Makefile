@@ -5,14 +5,23 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists run msb test pytest logic signoff clean
+.PHONY: all deps netlists run agree flow plots test pytest logic signoff clean
 
-all: build/controller.vvp netlists build/cdac_array.gds
+all: build/controller.vvp build/agree_direct.vvp build/agree_inverted.vvp netlists build/cdac_array.gds
 
 # controller for the co-simulation
 build/controller.vvp: rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -s controller -o $@ $<
+
+# controller of the agree bench, one for each reading
+build/agree_direct.vvp: benches/agree_controller.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s agree_controller -P agree_controller.Inverted=0 -o $@ $^
+
+build/agree_inverted.vvp: benches/agree_controller.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s agree_controller -P agree_controller.Inverted=1 -o $@ $^
 
 build/controller_tb.vvp: rtl/controller_tb.sv rtl/controller.sv
 	mkdir -p build
@@ -34,9 +43,19 @@ run: all
 	$(SIGNOFF) sim signoff/shemta.toml adc_dc --corner tt --samples 0
 	grep -h "^conversion" build/signoff/shemta.sim.adc_dc/spec/adc_dc/tt/run.log
 
-# MSB reading on transistors at tt, about 85 CPU minutes
-msb: all
-	$(SIGNOFF) sim signoff/shemta.toml mct_msb --corner tt
+# MSB reading on transistors against the model at tt
+agree: all
+	$(SIGNOFF) sim signoff/shemta.toml agree --corner tt
+
+# controller through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
+
+# datasheet plots from the last signoff run
+RUN := build/signoff/shemta/spec
+plots:
+	$(PYTHON) scripts/plots.py --selftest $(wildcard $(RUN)/model/*/selftest_worst.csv) \
+	  --adc-dc $(RUN)/adc_dc/tt/run.log --ota-loop $(RUN)/ota_loop/tt/loop_gain_phi2.txt --out doc
 
 test: deps all pytest logic signoff
 

@@ -184,6 +184,11 @@ foreach k 0 1 2 3 4
   end
   echo state $k phase margin $&pm
 
+  * write the integrating state's loop gain for the datasheet
+  if $k eq 0
+    wrdata loop_gain_phi2.txt tdb tph
+  end
+
   * keep the worst of each kind
   if const.is_reset[$k] eq 0
     let worst = $pm_hold

@@ -257,9 +257,11 @@ that shows the repair, recorded under runs/ with its command.
      - The kit's MIM law has a perimeter term, so CsR over Cu is 0.2537 and the feedback spans
        4.06 LSB.
      - moderate
-     - The model takes the ratio from the kit's capacitance law.
-     - agreement
-     - Open until the model exists.
+     - The model takes the ratio from the kit's capacitance law, with the sizes of CsR and the
+       unit read from the netlist at the corner of its run, and counts the unit's own fringe on
+       the extracted array (0.78 fF), so the feedback is 4.02 LSB at tt.
+     - agreement, agreement_corners, tests/test_model.py
+     - Fixed in the model.
 
 Review of the changed plan
 --------------------------
@@ -289,8 +291,9 @@ who saw only the specification and the changed plan looked for faults it could s
        before.
      - top_residue and the ota benches in test mode. The model will convert the offset to LSB
        with the capacitance reset in phi1.
-     - Fixed in the circuit. The model case (a 1.75 LSB width at the offset limit) waits for the
-       model.
+     - Fixed in the circuit. With the model bench's tt figures (2.19 LSB of offset a cycle at
+       3.9 mV, 4.02 LSB of feedback) a 1.75 LSB width reads 126 and 2 without a clip, in
+       tests/test_model.py.
    * - V2
      - The 59.3 dB SNDR estimate uses the comparator noise budgeted at ss_cold. With noise
        scaling with kT, 0.5 mV at ff_hot is 0.61 mV at the input after the X capacitor's
@@ -299,7 +302,9 @@ who saw only the specification and the changed plan looked for faults it could s
      - Budget the comparator noise at every corner (about 0.45 mV at ff_hot). The model will
        take noise and attenuation at the corner of its run.
      - comparator_noise at ff_hot, the model's sndr_db
-     - Open for the model. The stretch row gates nothing.
+     - Fixed. The model gave 58.37 dB at ff_hot with 0.49 mV of noise and an attenuation of
+       0.785. The comparator's integration capacitors went from 4.4 um to 6.2 um, which gives
+       0.40 mV and 59.2 dB there.
    * - V3
      - The plan gives kT/C at X, 0.05 mV, not referred to the input through the attenuation
        (0.063 mV at 27 C, 0.072 mV at 85 C).
@@ -307,7 +312,7 @@ who saw only the specification and the changed plan looked for faults it could s
      - The model takes kT/C from the total capacitance on X in conversion and refers it to the
        input at the corner's temperature.
      - the model
-     - Open for the model.
+     - Fixed in the model (0.033 LSB rms at tt, 0.034 LSB at ff_hot).
    * - V4
      - With the capacitor always on X the feedback factor in phi2 fell to 0.047, which makes the
        integrator leakage about 21/A, not 18/A.

@@ -1,0 +1,54 @@
+// Agree bench controller
+
+`timescale 1ns/1ps
+
+module agree_controller #(
+    parameter bit Inverted = 1'b0
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       tm,
+    input  logic       cmp,
+    input  logic       cmp2,
+    output logic       smp,
+    output logic       cmp_en,
+    output logic [9:0] dac,
+    output logic       ota_en,
+    output logic       int_rst,
+    output logic       phase,
+    output logic       up,
+    output logic       fb_on,
+    output logic [9:0] code,
+    output logic       done,
+    output logic [3:0] mct,
+    output logic [7:0] count_d,
+    output logic [7:0] count_i,
+    output logic       clip,
+    output logic       valid
+);
+
+  controller core (.*);
+
+  // Deposit the state once, 10 ns after a falling edge
+  // Every deposit lands between the edges, so no flop of the controller samples it
+  // in the same time step. Nothing is written after it.
+  initial begin
+    if (Inverted) begin
+      // Make the first reading the inverted one, half way through the wake
+      // The wake entry clears inverted_q, so the deposit waits for ota_en.
+      @(posedge ota_en);
+      repeat (16) @(negedge clk);
+      #10;
+      core.inverted_q = 1'b1;
+    end else begin
+      // Skip the inverted reading, so the direct count is published at the next edge
+      @(posedge core.inverted_q);
+      @(negedge clk);
+      #10;
+      core.state_q = core.PHI2;
+      core.step_q  = 7'd127;
+      core.tally_q = 8'd0;
+    end
+  end
+
+endmodule

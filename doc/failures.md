@@ -94,3 +94,6 @@ With the sixth sink finger ff_hot passed but ss_cold read 22.9 mV, almost all of
 
 ## Output common mode at the crossings (ota_wake, crossings)
 With six fixed sink fingers and the stiffer divider the three corners read 6.8 to 13.5 mV, but the crossings read 23.2 mV at ss 1.08 V 85 C, 45.6 mV at ff 1.08 V 85 C and 56.5 mV at ff 1.32 V -40 C, of either sign. The fixed sinks and the folding stage track each other only near the three corners, and the closed reset still carries the difference. It is listed in signoff/pending. The repair is a CMFB that carries no current in the reset state, or a larger controlled share of the sinks.
+
+## Model SNDR at ff_hot (model, ff_hot)
+The model bench gave 58.37 dB of SNDR at ff_hot against the 59 dB stretch row (59.56 dB at tt, 60.72 dB at ss_cold). The comparator's noise, an estimate from .noise, was 0.49 mV at ff_hot, and in conversion the X capacitor attenuates the input at X to 0.785 of itself, so the noise referred to the input was 0.32 LSB rms. Integration capacitors of 6.2 um instead of 4.4 um bring the noise to 0.40 mV and the SNDR to 59.2 dB there, and the decision at 1 mV takes 16 ns at ss_cold instead of 10 ns.
