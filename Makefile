@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists run agree flow plots test pytest logic signoff clean
+.PHONY: all deps netlists run agree flow plots test pytest logic logic-figures signoff clean
 
 all: build/controller.vvp build/agree_direct.vvp build/agree_inverted.vvp netlists build/cdac_array.gds
 
@@ -68,6 +68,12 @@ pytest: deps
 
 logic: build/controller_tb.vvp
 	vvp -n build/controller_tb.vvp
+
+# testbench for the sign-off, which judges its figures
+# The testbench returns 1 after printing its figures when a check failed, so only
+# another status means that it did not run.
+logic-figures: build/controller_tb.vvp
+	@status=0; vvp -n build/controller_tb.vvp || status=$$?; [ $$status -le 1 ]
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -11,74 +11,58 @@ Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measure
  clk ──► phase_gen ◄── controller lines          └── fb_mux ◄── up, fb_on                  d_cosim)
 ```
 
+The user guide, with pins, timing, the firmware's rebuild of DNL and INL, and every row of the specification with its figure at each corner, is the datasheet, `doc/datasheet.md`.
+
 ## Quick start
 
-You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the array layout), and `signoff`, the project's sign-off command, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3.11 with numpy, scipy, matplotlib and pytest comes from `requirements.txt`.
+You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module under `$PYTHON_EXE` (for the array layout), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (for the controller's flow), and `signoff`, the project's sign-off command, which judges every figure against the specification. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3.11 with numpy, scipy, matplotlib and pytest comes from `requirements.txt`.
 
 | Command | What it does |
 |---|---|
 | `make run` | builds the controller and converts eight DC inputs on transistors at tt, then prints the codes |
 | `make test` | runs pytest, the controller testbench and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
-| `make msb` | reads the MSB transition direct and inverted on transistors at tt and prints the count pair (about 90 CPU minutes, outside CI) |
+| `make agree` | reads the MSB transition direct and inverted on transistors at tt, as two ngspice processes, and compares the pair with the model |
+| `make flow` | takes the controller through the stock OpenROAD flow and prints its violations, slacks and power |
+| `make plots` | draws the datasheet's curves from the last `signoff run` |
 
 `bash .ci/run` installs what the tests need on a fresh machine and then calls `make test`.
 
+## Verification
+
+`signoff run signoff/shemta.toml` runs every row of the specification at tt, ss_cold and ff_hot, with ten mismatch samples where a row asks for them, and the planted faults of `tests/faults/`. The capacitor array is drawn by `layout/cdac_array.py`, and every bench of the converter simulates its extracted netlist (capacitance only). All other blocks are schematics. `signoff run signoff/cdac_array.toml` checks the drawn array alone (DRC, LVS, extraction and its DNL).
+
+| Bench | What it simulates |
+|---|---|
+| adc_dc | the whole converter with the controller in d_cosim, eight DC conversions over full scale, and the supply power |
+| cdac | the array with its bit and top-plate switches, each bit stepped alone, and the DNL and INL of the weights |
+| ota_loop, ota_wake, ota_offset | the integrator loop (Tian's method, with the CM and booster loops broken inside the OTA), the wake-up and a saturated reading, and the offset |
+| residue | what phi1 leaves on X in test mode |
+| model | the block benches at the run's corner, then the Python model: 100 self-test instances and the SNDR of a full-scale sine |
+| agree | the MSB reading on transistors, direct and inverted as two ngspice processes, against the model at the same corner |
+| logic | the controller's self-checking testbench in Icarus |
+| flow | the controller through ORFS, timed at the slow and fast Liberty corners |
+
+The model (`shemta/model.py`) converts with the measured bit weights, the comparator's noise referred to the input through the attenuation of X, and kT/C of sampling. Its self-test reading is a leaky integrator with the CsR feedback of the kit's capacitance law, the OTA's gain and offset, and the second comparator's offset and noise. Every parameter comes from a block bench at the corner of the run or from the netlist that signoff hands over, and `shemta/corner.py` prints each one with its source. The comparator noise is an estimate from .noise. The self-test instances draw every unit of both sides from the kit's MIM mismatch law (0.14 % for a unit) around the measured weights, and carry the integrator offset at the ota_offset limit of 3.9 mV.
+
+The agree bench needs a controller that starts the reading it simulates, so `benches/agree_controller.sv` wraps the product's controller and deposits that state once, in the middle of a clock. It is compiled into `build/agree_direct.vvp` and `build/agree_inverted.vvp` and never into the product.
+
 ## Results
 
-The capacitor array is drawn by `layout/cdac_array.py` and every bench of the converter (cdac, adc_dc, residue, the OTA benches and mct_msb) simulates its extracted netlist, capacitance only. All other blocks are schematics. The figures use nominal devices unless a row says samples. The adc_dc, cdac, residue and OTA rows come from `signoff run signoff/shemta.toml`, which `make test` runs, and were made again by `signoff sim signoff/shemta.toml BENCH --corner CORNER --samples 0` as listed in runs/. No row of the sign-off uses mct_msb, comparator, comparator_noise or phase_gen, so those figures come from `signoff sim` (`make msb` for mct_msb).
+The datasheet's performance table holds every row of the specification with its figure at each corner, from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122. All 26 rows were met there, with the worst figures 0.46 LSB of DC error, 7.16 uW of vdda power at tt, 0.325 LSB of DNL over the array's mismatch samples, 69.06 dB of OTA gain and 13.5 mV of wake error. The model's self-test gave 0.0184 LSB at worst (instance 44 at tt, limit 0.25 LSB), and the MSB reading on transistors differed from the model by 2, 7 and 6 counts at tt, ss_cold and ff_hot (limits 2 at tt and 8 at every corner). The stretch row for SNDR reads 59.2 dB at ff_hot.
 
-| Figure | tt | ss_cold | ff_hot | Limit or budget | Bench |
+Figures that no row holds, each from `signoff sim signoff/shemta.toml BENCH --corner CORNER` on the schematic:
+
+| Figure | tt | ss_cold | ff_hot | Budget | Bench |
 |---|---|---|---|---|---|
-| DC error, worst of eight conversions | 0.46 LSB | 0.46 LSB | 0.46 LSB | 2 LSB | adc_dc, extracted array |
-| vdda power at 1 MS/s, test circuitry off | 6.35 uW | 4.77 uW | 9.38 uW | 50 uW at tt | adc_dc, extracted array |
-| array DNL from the bit weights | 0.027 LSB | 0.080 LSB | 0.079 LSB | 0.75 LSB | cdac, extracted array |
-| array INL from the bit weights | 0.024 LSB | 0.051 LSB | 0.090 LSB | 1.5 LSB | cdac, extracted array |
-| residue on X at the end of phi1, MSB reading | 0.0086 LSB | 0.0082 LSB | 0.0094 LSB | 0.03 LSB (project row) | residue, extracted array |
-| drawn array alone, DNL | 0.012 LSB | | | 0.75 LSB | array (signoff/cdac_array.toml) |
-| worst coupling from a switched net to X, beyond the units' own share | 0.111 fF (b_n9 to x_p) | | | 0.25 fF | scripts/array_coupling.py on `signoff extract` |
-| OTA DC gain in the integrator loop | 70.2 dB | 69.1 dB | 70.9 dB | 60 dB | ota_loop |
-| OTA offset, worst of 10 samples at each corner | 1.22 mV | 1.31 mV | 1.12 mV | 3.9 mV | ota_offset |
-| loop phase margin, worst of phi1 and phi2 | 68.0 deg | 67.4 deg | 68.6 deg | 60 deg | ota_loop |
-| common-mode loop phase margin | 92.9 deg | 93.0 deg | 93.0 deg | 45 deg | ota_loop |
-| booster loop phase margin, worst booster | 62.1 deg | 61.4 deg | 62.6 deg | 45 deg | ota_loop |
-| output error 94 ns after the reset opens | 12.7 mV | 6.8 mV | 13.5 mV | 20 mV | ota_wake |
-| MSB reading on transistors, direct and inverted counts | 80, 48 | | | | mct_msb |
-| smallest ordering margin of the test-mode switches | 2.23 ns | | | 0.5 ns budget | mct_msb |
-| smallest ordering margin of the phase generator alone | 1.68 ns | 1.82 ns | 1.68 ns | 0.5 ns budget | phase_gen |
-| SAR comparator decision time at 1 mV | 3.9 ns | | | 20 ns budget | comparator |
-| comparator input noise, an estimate from .noise | 0.37 mV rms | | | 0.4 mV budget | comparator_noise |
-| controller testbench | 161660 checks, 0 failures | | | | logic |
+| SAR comparator decision time at 1 mV | 5.9 ns | 16.2 ns | 3.4 ns | 20 ns | comparator |
+| comparator input noise, an estimate from .noise | 0.29 mV rms | 0.18 mV rms | 0.40 mV rms | 0.4 mV | comparator_noise |
+| comparator energy a decision | 246 fJ | 202 fJ | 306 fJ | | comparator |
+| smallest ordering margin of the phase generator alone | 1.68 ns | 1.82 ns | 1.68 ns | 0.5 ns | phase_gen |
+| vcm within 0.5 mV after the references rise | 1.5 us | 2.2 us | 0.94 us | | startup |
 
-The drawn array measures 193.3 um by 173.3 um (33,499 um2) with 170 dummy units, and passes the kit's DRC and LVS in `signoff run signoff/cdac_array.toml`. Magic extracts each unit's top-plate fringe to its own bottom plate as a separate capacitor (0.78 fF a unit, 12.6 fF from bit 9 to its own X). That charge scales with the units exactly like the MIM, so the coupling figure counts only what exceeds it and what reaches the other side's X. The trim MIM on each A (5.88 um) makes C_A 31 bridges, counting 41 fF of the top-plate switches on A.
+The drawn array measures 193.3 um by 173.3 um with 170 dummy units and passes DRC and LVS in `signoff run signoff/cdac_array.toml`. Its worst coupling from a switched net to X beyond the units' own fringe is 0.111 fF against the 0.25 fF rule (`scripts/array_coupling.py` on `signoff extract`). The crossings of the corners are in runs/crossings.md, and at three of them ota_wake misses its 20 mV (listed in `signoff/pending`).
 
-The MSB reading gives count_diff 32 against 31.6 from the cdac weights at tt, and reads the same with vcm from an ideal source (runs/vcm.md). The vcm divider draws 21 uA from vrefp at tt (14 uA at ss_cold, 32 uA at ff_hot), so keep each reference's source impedance under about 10 Ohm: the divider current through it shrinks the span by 2 I Rs. The crossings (ss at 85 C, ff at 1.08 V and 85 C, ff at -40 C, ss devices with bcs passives, ff devices with wcs passives) are in runs/crossings.md.
-
-The whole sign-off (`make test`, inside `.ci/run`) runs every row at the three corners with the mismatch samples and the planted faults. Its longest runs are adc_dc at each corner, about 26 to 28 CPU minutes each at one thread, so it needs about half an hour of wall time on 8 cores. The crossings showed that the OTA's output common mode after the reset is not robust: at ss 85 C, at ff 1.08 V 85 C and at ff -40 C the ota_wake figure reads 23 to 57 mV against 20 mV (runs/crossings.md, listed in `signoff/pending`).
-
-CPU time of one run at tt, one ngspice thread: adc_dc 26 to 28 minutes, mct_msb 83 to 91 minutes, residue about 4 minutes, cdac about 3 minutes, ota_wake 2 to 5 minutes, ota_loop 85 s, phase_gen about 2 minutes, comparator 4 s, logic 2 s. The array's whole analog configuration takes under 20 s.
-
-What is not built yet (the model and its self-test rows, the agree bench, the controller's flow, two planted faults and the datasheet) is listed in `signoff/pending`, which `make test` prints.
-
-## Conversion
-
-A conversion takes 16 clocks of 16 MHz. The bottom plates track the inputs for four clocks while the top plates X and A sit at vcm. The phase generator opens the top-plate switches first and the input gates about 1.8 ns later (1.79 ns in the phase_gen bench at tt, schematic). Ten clocks then resolve one bit each: the controller moves the array on the rising edge and the comparator fires on the falling edge. The code and a one-clock `done` strobe appear in the 15th clock.
-
-Each bit has one array line. When `dac[i]` is 1 the P-side group goes to vrefp and the N-side group to vrefn. A termination unit on each LSB array samples with the others and then stays at vrefn (P) or vrefp (N), so the step is exactly 2 V/1024.
-
-## Self-test
-
-Test mode starts when `tm` rises. The OTA wakes for 32 clocks, then the controller reads transitions 9 down to 0, each direct and then inverted. A reading is a two-clock reset followed by 128 integration cycles of two clocks. In phi1 X, A and the CsR top plates are held at vcm and the array takes pattern A (bit i set). In phi2 they float, the array moves to pattern B (bit i clear, lower bits set) in the middle of the clock, fb moves at the same time, and S_int closes about 2.5 ns later, so input and feedback charge reach the summing node together.
-
-A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, with the width V and the offset Vos in LSB. So V = (Nd − Ni)/32 and Vos = (Nd + Ni − 128)/32. A +1 LSB width with no offset gives 80 and 48. `clip` is set when either count is at most 1 or at least 127.
-
-| Output | Width | Meaning |
-|---|---|---|
-| code | 10 | conversion result |
-| done | 1 | one-clock strobe with a new code |
-| mct | 4 | transition of the count pair |
-| count_d, count_i | 8 each | direct and inverted counts |
-| clip | 1 | a count is at or next to a rail, so repeat or discard the pair |
-| valid | 1 | one-clock strobe with a new count pair |
+CPU time of one run at tt, one ngspice thread: each agree reading 2550 s (1960 s at ss_cold, 2390 s at ff_hot), adc_dc 26 to 28 minutes, the model bench about 7 minutes (the cdac bench in it takes most), residue about 4 minutes, ota_loop 85 s, the controller's flow about 6 minutes on two cores. The whole sign-off of commit 0fbb122 took 89 minutes of wall time on 8 cores (528 CPU minutes), most of it the agree bench, which starts about 20 minutes in, in signoff's order, and runs its two readings beside the other benches.
 
 ## Layout of the repository
 
@@ -86,11 +70,12 @@ A reading gives N = 64 + 16 (V + Vos) direct and 64 + 16 (Vos − V) inverted, w
 |---|---|
 | spice/ | one leaf block a file, `adc.sp` (top level) and `controller.sp` (co-simulation wrapper) |
 | rtl/ | `controller.sv` and its self-checking testbench |
-| benches/ | ngspice decks |
-| shemta/ | Python product code: linearity and the cdac post script |
-| scripts/ | the generator of `spice/cdac_array.sp`, whose output is committed, and `array_coupling.py`, which reads the extracted array's coupling to X and sizes the trim |
+| benches/ | ngspice decks, and the agree bench's controller wrapper |
+| shemta/ | Python product code: `linearity.py` (the firmware's rebuild), `model.py`, the model and agree command benches with `corner.py`, and the cdac post script |
+| flow/ | the ORFS configuration, constraints and `run.sh` of the controller's flow |
+| scripts/ | the generator of `spice/cdac_array.sp` (its output is committed), `array_coupling.py` (coupling to X on the extracted array), `plots.py` and `datasheet_table.py` |
 | layout/ | `cdac_array.py`, which draws the capacitor array with klayout.db into `build/cdac_array.gds` (`--png` also writes `doc/cdac_array.png`) |
 | tests/ | pytest, and faults/ with the planted test bugs |
 | signoff/ | `shemta.toml`, `cdac_array.toml` (the drawn array), the locked limits and `pending` |
-| doc/ | `design_review.rst`, `failures.md`, `cdac_array.png` (the array layout) |
+| doc/ | `datasheet.md`, `design_review.rst`, `failures.md` and the datasheet's plots |
 | runs/ | records of runs made outside CI, each with its command |

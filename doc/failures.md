@@ -97,3 +97,6 @@ With six fixed sink fingers and the stiffer divider the three corners read 6.8 t
 
 ## Model SNDR at ff_hot (model, ff_hot)
 The model bench gave 58.37 dB of SNDR at ff_hot against the 59 dB stretch row (59.56 dB at tt, 60.72 dB at ss_cold). The comparator's noise, an estimate from .noise, was 0.49 mV at ff_hot, and in conversion the X capacitor attenuates the input at X to 0.785 of itself, so the noise referred to the input was 0.32 LSB rms. Integration capacitors of 6.2 um instead of 4.4 um bring the noise to 0.40 mV and the SNDR to 59.2 dB there, and the decision at 1 mV takes 16 ns at ss_cold instead of 10 ns.
+
+## Logic fault not counted as caught (sign-off faults)
+With the planted controller slip the testbench printed 6231 failures and returned 1, so `make -s logic` exited non-zero and signoff read the run as one that gave no value, not as a row that failed. The sign-off's logic bench is now `make -s logic-figures`, which passes the testbench's figures on and fails only when the testbench did not run.

@@ -1,0 +1,154 @@
+# Shemta datasheet
+
+Shemta is a 10-bit, 1 MS/s fully differential SAR ADC for IHP SG13G2 that measures its own static linearity. It converts a differential input of ±1 V around 0.5 V in 16 clocks of a 16 MHz clock. In test mode the same capacitor array drives a first-order incremental converter, which measures the width of each of the ten major-carrier transitions (MCT) twice, direct and inverted. Your firmware rebuilds DNL and INL from the ten count pairs with the code in `shemta/linearity.py`.
+
+Every figure in this datasheet names the bench and the run that made it, and whether it comes from the schematic, the extracted capacitor array or the Python model. The array is drawn and extracted (capacitance only) and every analog bench simulates its extracted netlist. All other blocks are schematics, and the controller is RTL co-simulated in Icarus.
+
+## Operating conditions
+
+| Item | Value |
+|---|---|
+| vdda, and vddd of the controller | 1.2 V (1.08 V to 1.32 V) |
+| Temperature | −40 °C to 85 °C |
+| vrefp, vrefn | 1.0 V and 0 V, each with a source impedance under 10 Ω |
+| Clock | 16 MHz, 50 % duty cycle |
+| Bias current into ibias | 10 µA, used only in test mode |
+| Differential input | vinp − vinn from −1 V to +1 V, common mode 0.5 V |
+
+vrefp also feeds the common-mode divider, which draws 21 µA at tt (14 µA at ss_cold, 32 µA at ff_hot). That current through the reference's source impedance Rs shrinks the span by 2·I·Rs, so 10 Ω per pin costs at most 0.25 LSB at full scale.
+
+## Pins
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| vinp, vinn | analog in | differential input |
+| vrefp, vrefn | analog in | references |
+| ibias | analog in | 10 µA bias of the test-mode amplifier; tied to vdda inside while test mode is off |
+| clk | in | 16 MHz clock |
+| rst_n | in | asynchronous reset, active low |
+| tm | in | test mode, synchronised inside in two clocks |
+| code[9:0] | out | conversion result, offset binary |
+| done | out | one-clock strobe with a new code |
+| mct[3:0] | out | transition of the count pair, 9 down to 0 |
+| count_d[7:0], count_i[7:0] | out | direct and inverted counts |
+| clip | out | a count of the pair is at or next to a rail |
+| valid | out | one-clock strobe with a new count pair |
+| vdda, vssa | supply | analog supply and ground |
+
+## Conversion
+
+A conversion takes 16 clocks. The bottom plates track the input for the first four clocks while the top plates sit at vcm, and the input is sampled on the rising edge that ends the fourth clock. Ten clocks then resolve one bit each, from the MSB down. The code and the one-clock `done` strobe appear in the 15th clock, 11 clocks after the sampling edge, and the 16th clock is spare. Conversions follow each other without a gap while tm is low.
+
+The code is offset binary: code = floor((vinp − vinn + 1 V) · 1024 / 2 V), so 512 is the first code above zero input. One LSB is 1.953 mV of differential input.
+
+## Start-up
+
+Bring up vdda and the references first. The common-mode reference vcm then settles within 0.5 mV in 1.5 µs at tt, 2.2 µs at ss_cold and 0.94 µs at ff_hot (the startup bench, schematic, with the top plates lumped as 13 pF). Discard the codes of the first 2.5 µs (40 clocks) after the references are up. Release rst_n at any time. The first conversion starts at the first clock after it.
+
+## Self-test
+
+Raise tm to start the test. After two clocks of synchronisation the test amplifier wakes for 32 clocks with its integrator reset. The controller then reads transitions 9 down to 0. Each transition gets a direct and an inverted reading, each a two-clock reset and 128 integration cycles of two clocks, and the pair is published with a one-clock `valid` strobe and its transition number on `mct`. A whole test takes 2 + 32 + 20 × 258 = 5194 clocks (325 µs). The amplifier then powers down and the controller waits. Lower tm to return to conversions, which restart with four clocks of tracking. Lowering tm during a test abandons it.
+
+A reading counts the high decisions of the incremental converter, so
+
+N_d = 64 + 16·(V_i + V_os) and N_i = 64 + 16·(V_os − V_i),
+
+with the width V_i of transition i and the integrator offset V_os in LSB. A width of exactly 1 LSB with no offset reads 80 and 48. One count is 1/32 LSB of width. The full scale of a reading is ±4 LSB of width plus offset.
+
+The feedback capacitor CsR is 0.2537 of a unit by the kit's capacitance law, not a quarter, and the array's unit carries 0.78 fF of fringe, so N_d − N_i grows by 31.9 counts per LSB of width at tt rather than 32. This is a gain error of the widths, which the end-point fit below removes.
+
+## Rebuilding DNL and INL in firmware
+
+For each of the ten pairs:
+
+1. If `clip` is set, run the test again. A pair that clips twice means that the width plus the offset lies beyond the reading's ±4 LSB, and the self-test has failed for that part.
+2. Take the width V_i = (N_d − N_i)/32 LSB. V_os = (N_d + N_i − 128)/32 LSB is the integrator offset, which you can log and otherwise ignore.
+
+Then rebuild the bit weights from the bottom up, W_0 = V_0 and W_i = V_i + (W_0 + … + W_(i−1)). The lower edge of code k lies at T(k) = Σ b_i(k)·W_i, where b_i(k) are the bits of k. With the end-point LSB L = (T(1023) − T(1))/1022,
+
+INL(k) = (T(k) − T(1))/L − (k − 1) and DNL(k) = (T(k + 1) − T(k))/L − 1.
+
+`shemta/linearity.py` holds this code: `width_from_counts`, `weights_from_widths`, `inl` and `dnl`. The rebuild assumes that the converter's errors are those of its bit weights, which is what a capacitor array gives.
+
+## Power
+
+At 1 MS/s with the test circuitry off, vdda draws 7.16 µW at tt, 5.45 µW at ss_cold and 10.28 µW at ff_hot (adc_dc, schematic with the extracted array). The references draw 31.6 µW at tt (26.0 and 41.7 µW), most of it the common-mode divider. The controller on vddd takes 136 µW at the typical Liberty corner during conversions, from the routed netlist of the flow (the flow bench, with cmp toggling every other clock).
+
+## Performance
+
+The table below is written by `scripts/datasheet_table.py` from `spec/values.csv` of the sign-off run `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122, which holds the design described here. Each corner column holds the worst figure at that corner (over the mismatch samples where a row has them), and the margin is that of the worst corner. The controller's rows come from one flow run, which times its own slow and fast Liberty corners, and appear under tt.
+
+<!-- performance table: begin -->
+| Row | tt | ss_cold | ff_hot | Limit | Margin | Source | Bench |
+|---|---|---|---|---|---|---|---|
+| Eight DC conversions over full scale, worst error, typical corner (adc_dc_typical) | 0.46 |  |  | at most 2 LSB | 1.54 LSB | schematic, extracted array | adc_dc |
+| Eight DC conversions over full scale, worst error (adc_dc) | 0.46 | 0.46 | 0.46 | at most 2 LSB | 1.54 LSB | schematic, extracted array | adc_dc |
+| Analog supply power at 1 MS/s, test circuitry powered down (power) | 7.163 |  |  | at most 50 uW | 42.84 uW | schematic, extracted array | adc_dc |
+| DNL from measured bit weights, largest magnitude (cdac_dnl) | 0.02732 | 0.07956 | 0.07865 | at most 0.75 LSB | 0.6704 LSB | schematic, extracted array | cdac |
+| INL from measured bit weights, largest magnitude (cdac_inl) | 0.02353 | 0.05128 | 0.08998 | at most 1.5 LSB | 1.41 LSB | schematic, extracted array | cdac |
+| DNL from measured bit weights, every mismatch sample (cdac_dnl_mismatch) | 0.3249 (worst of 10) |  |  | at most 0.75 LSB | 0.4251 LSB | schematic, extracted array | cdac |
+| INL from measured bit weights, every mismatch sample (cdac_inl_mismatch) | 0.2463 (worst of 10) |  |  | at most 1.5 LSB | 1.254 LSB | schematic, extracted array | cdac |
+| OTA DC gain in the integrator loop, loaded by the second comparator (ota_gain) | 70.2 | 69.06 | 70.91 | at least 60 dB | 9.061 dB | schematic, extracted array | ota_loop |
+| Integrator loop phase margin, worst of the integrating and holding phases (ota_pm) | 68.03 | 67.36 | 68.63 | at least 60 deg | 7.358 deg | schematic, extracted array | ota_loop |
+| Common-mode feedback loop phase margin, worst of both CMFB phases (stability shown) (ota_cm_pm) | 92.92 | 93 | 93.01 | at least 45 deg | 47.92 deg | schematic, extracted array | ota_loop |
+| Gain-boosting loop phase margin, worst booster, each loop broken at its output (stability shown) (ota_boost_pm) | 62.11 | 61.4 | 62.61 | at least 45 deg | 16.4 deg | schematic, extracted array | ota_loop |
+| Output error after wake-up and after a saturated reading, each followed by its reset (ota_wake) | 12.71 | 6.746 | 13.41 | at most 20 mV | 6.592 mV | schematic, extracted array | ota_wake |
+| OTA input offset magnitude, every mismatch sample (ota_offset) | 1.217 (worst of 10) | 1.31 (worst of 10) | 1.121 (worst of 10) | at most 3.9 mV | 2.59 mV | schematic | ota_offset |
+| Model, 100 mismatched instances: worst RMS difference of rebuilt and all-code INL (selftest) | 0.01837 | 0.01575 | 0.01325 | at most 0.25 LSB | 0.2316 LSB | model, from schematic benches and the extracted array | model |
+| Model SNDR with extracted weights (sndr) | 60.29 | 61.09 | 59.23 | at least 59 dB (stretch) | 0.225 dB | model, from schematic benches and the extracted array | model |
+| MSB width, direct-and-inverted count, model against transistors (agreement) | 2 |  |  | at most 2 counts | 0 counts | schematic and extracted array, against the model | agree |
+| MSB width count, model against transistors, within a quarter LSB at every corner (agreement_corners) | 2 | 7 | 6 | at most 8 counts | 1 counts | schematic and extracted array, against the model | agree |
+| Self-checking controller bench, failed checks (logic_failures) | 0 |  |  | at most 0 | 0 | RTL in Icarus | logic |
+| Self-checking controller bench, checks made (logic_checks) | 1.617e+05 |  |  | at least 1024 | 1.606e+05 | RTL in Icarus | logic |
+| Output bits unknown after reset in Icarus (logic_reset) | 0 |  |  | at most 0 | 0 | RTL in Icarus | logic |
+| Routed controller, detailed-route violations (flow_routing) | 0 |  |  | at most 0 | 0 | routed controller | flow |
+| Routed controller, antenna violations (flow_antenna) | 0 |  |  | at most 0 | 0 | routed controller | flow |
+| Setup slack at the slow corner with a 5% derate (flow_slow_setup) | 16.79 |  |  | at least 0 ns | 16.79 ns | routed controller | flow |
+| Hold slack at the slow corner with a 5% derate (flow_slow_hold) | 0.3729 |  |  | at least 0 ns | 0.3729 ns | routed controller | flow |
+| Setup slack at the fast corner with a 5% derate (flow_fast_setup) | 17.78 |  |  | at least 0 ns | 17.78 ns | routed controller | flow |
+| Hold slack at the fast corner with a 5% derate (flow_fast_hold) | 0.1271 |  |  | at least 0 ns | 0.1271 ns | routed controller | flow |
+| Controller power from the routed netlist (controller_power) | 136.2 |  |  | none (stretch) |  | routed controller | flow |
+| Differential residue on X at the end of phi1 in test mode, from the array, switches and phase generator (top_residue) | 0.00864 | 0.008207 | 0.009393 | at most 0.03 LSB | 0.02061 LSB | schematic, extracted array | residue |
+<!-- performance table: end -->
+
+### Self-test accuracy
+
+The model bench draws 100 instances at each corner, with every unit capacitor of both sides mismatched by the kit's MIM law (0.14 % for a unit) around the array's extracted weights, and the integrator offset at ±3.9 mV (2.19 LSB a cycle at tt). The worst RMS difference between the INL rebuilt from the ten count pairs and the all-code INL of the same instance is 0.0184 LSB (instance 44 at tt), against 0.0158 LSB at ss_cold and 0.0133 LSB at ff_hot. No pair clipped. The rebuild is limited by the counts' quantisation of 1/32 LSB, not by the amplifier, whose 69 to 71 dB of gain leaks 0.5 % to 0.6 % of the state a cycle.
+
+The SNDR of a coherent full-scale sine through the model, with the extracted weights, is 60.3 dB at tt, 61.1 dB at ss_cold and 59.2 dB at ff_hot. The comparator noise in it, 0.29, 0.18 and 0.40 mV rms at X, is an estimate from .noise, and the attenuation of X (0.785 at tt) raises it at the input to 0.19, 0.12 and 0.26 LSB. Sampling kT/C adds 0.03 LSB.
+
+### Model against transistors
+
+The agree bench reads transition 9 on transistors, direct and inverted as two ngspice processes, and compares the pair with the model's reading of the width that the cdac bench measures at the same corner.
+
+| Corner | Transistors N_d, N_i | Model N_d, N_i | MSB width from the weights | count_diff | Ordering margin | CPU time a reading |
+|---|---|---|---|---|---|---|
+| tt | 80, 48 | 79, 49 | 0.973 LSB | 2 | 2.22 ns | 2550 s |
+| ss_cold | 82, 47 | 78, 50 | 0.920 LSB | 7 | 2.68 ns | 1960 s |
+| ff_hot | 82, 46 | 79, 49 | 0.953 LSB | 6 | 2.04 ns | 2390 s |
+
+At tt the continuous figure lies half way between counts (79.5 and 48.5), so each side rounds away from the other and the difference is 2 counts, which is the row's limit. At ss_cold and ff_hot the transistors read the MSB 0.18 LSB wider than the weights do, within the quarter LSB of the agreement_corners row. The readings run with reltol 1e-3, which was compared with 1e-4 only at tt, and the cause of the difference at the extremes is not settled (runs/agree.md).
+
+## Curves
+
+Codes of the eight DC inputs of the adc_dc bench against their inputs, at tt (schematic with the extracted array):
+
+![Codes against input](adc_dc_codes.png)
+
+Loop gain and phase of the integrator in phi2, at tt (ota_loop, schematic with the extracted array):
+
+![Integrator loop gain](ota_loop_gain.png)
+
+Rebuilt INL against all-code INL of the worst of 100 self-test instances of the model at the worst corner (model bench):
+
+![Self-test INL](selftest_inl.png)
+
+The drawn capacitor array, 193.3 µm by 173.3 µm with 170 dummy units (layout/cdac_array.py):
+
+![Capacitor array](cdac_array.png)
+
+`make plots` draws the first three from the last `signoff run`, with `scripts/plots.py`.
+
+## Limits of use
+
+The amplifier's output common mode after its reset holds the ota_wake row at the three corners of the specification but not at three crossings outside them: 23.2 mV at ss 1.08 V 85 °C, 45.6 mV at ff 1.08 V 85 °C and 56.5 mV at ff 1.32 V −40 °C against 20 mV (runs/crossings.md). Keep the test to the specification's corners until that is repaired.
