@@ -127,7 +127,7 @@ The agree bench reads transition 9 on transistors, direct and inverted as two ng
 | ss_cold | 82, 47 | 78, 50 | 0.920 LSB | 7 | 2.68 ns | 1960 s |
 | ff_hot | 82, 46 | 79, 49 | 0.953 LSB | 6 | 2.04 ns | 2390 s |
 
-At tt the continuous figure lies half way between counts (79.5 and 48.5), so each side rounds away from the other and the difference is 2 counts, which is the row's limit. At ss_cold and ff_hot the transistors read the MSB 0.18 LSB wider than the weights do, within the quarter LSB of the agreement_corners row. The readings run with reltol 1e-3, which was compared with 1e-4 only at tt, and the cause of the difference at the extremes is not settled (runs/agree.md).
+At tt the continuous figure lies half way between counts (79.5 and 48.5), so each side rounds away from the other and the difference is 2 counts, which is the row's limit. At ss_cold and ff_hot the transistors read the MSB 0.18 LSB wider than the weights do, within the quarter LSB of the agreement_corners row. The readings run with reltol 1e-3. At ss_cold the same readings with reltol 1e-4 gave 81 and 47, one count closer, so most of the difference at the extremes is not the simulator's, and its cause is not settled (runs/agree.md).
 
 ## Curves
 

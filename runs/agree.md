@@ -20,7 +20,7 @@ The model's parameters at each corner, as the bench printed them:
 
 At tt the continuous counts are 79.49 and 48.51, half way between integers, so the model and the transistors round to opposite sides and differ by 2 counts, the agreement row's limit. An earlier run of the same transistor deck on commit c596831 (the comparator with 4.4 um integration capacitors) read the same 80 and 48 in 2663 and 2612 CPU s.
 
-At ss_cold and ff_hot the transistors read the MSB 1.10 and 1.13 LSB wide (35 and 36 counts), against 0.92 and 0.95 LSB from the cdac weights. Both are inside the quarter LSB of agreement_corners. The deck uses reltol 1e-3, which was compared with 1e-4 at tt only (runs/mct_msb_tt.md), and the same tolerance moved adc_dc codes at ss_cold (runs/adc_dc_tt.md). A run of the ss_cold readings with reltol 1e-4 was started as a check; its result follows below when it finished. Whether the rest of the difference is the simulator's or the circuit's is open.
+At ss_cold and ff_hot the transistors read the MSB 1.10 and 1.13 LSB wide (35 and 36 counts), against 0.92 and 0.95 LSB from the cdac weights. Both are inside the quarter LSB of agreement_corners. The deck uses reltol 1e-3, which was compared with 1e-4 at tt only (runs/mct_msb_tt.md), and the same tolerance moved adc_dc codes at ss_cold (runs/adc_dc_tt.md). The two ss_cold readings were run again with reltol 1e-4: copies of the sign-off run's decks (build/tight/direct and build/tight/inverted) with only the option line changed, each `ngspice -b run.sp` with signoff's init folder in SPICE_USERINIT_DIR. They read 81 and 47 (34 counts, 1.07 LSB) and margin_ns 2.66, against 82 and 47 at reltol 1e-3, in 4624 and 4676 CPU s. The tolerance moves the reading by one count, so most of the 0.15 to 0.18 LSB between the transistors and the weights at the extreme corners comes from the circuit or from what the model leaves out, and its cause is open.
 
 ## Model bench
 
