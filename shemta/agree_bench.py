@@ -1,7 +1,5 @@
 """MSB reading on transistors against the model at one corner."""
 
-import sys
-
 import numpy as np
 
 from shemta import corner as corners
@@ -60,7 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, RuntimeError, ValueError, KeyError) as error:
-        sys.exit(f"agree: {error}")
+    corners.run_command(main, "agree")

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -276,3 +277,11 @@ def copy_file(source, folder):
     target = folder / Path(source).name
     shutil.copyfile(source, target)
     return target
+
+
+def run_command(main, name):
+    """Run a command bench's main, and exit non-zero with a message when it fails."""
+    try:
+        main()
+    except (OSError, RuntimeError, ValueError, KeyError) as error:
+        sys.exit(f"{name}: {error}")

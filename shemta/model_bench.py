@@ -1,7 +1,5 @@
 """Self-test and SNDR of the model at one corner."""
 
-import sys
-
 import numpy as np
 
 from shemta import corner as corners
@@ -61,7 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (OSError, RuntimeError, ValueError, KeyError) as error:
-        sys.exit(f"model: {error}")
+    corners.run_command(main, "model")

@@ -1,6 +1,6 @@
 # Model and MSB reading at the three corners
 
-Every figure below comes from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122 (`git clone /work/main /tmp/ds/shemta`, then `make all` and the run), the sign-off run of the datasheet. The transistor readings are the schematic with nominal devices and the extracted array. The CPU times were read from the ngspice processes every 20 s while they ran, eight or more processes sharing 8 cores.
+Every figure below comes from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122 (`git clone` of the repository, then `make all` and the run), the sign-off run of the datasheet. The transistor readings are the schematic with nominal devices and the extracted array. The CPU times were read from the ngspice processes every 20 s while they ran, eight or more processes sharing 8 cores.
 
 ## Agree bench
 
