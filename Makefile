@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps netlists run agree flow plots test pytest logic logic-figures signoff clean
+.PHONY: all deps netlists run agree agree-transitions idle flow plots test pytest logic logic-figures signoff clean
 
 all: build/controller.vvp build/agree_direct.vvp build/agree_inverted.vvp netlists build/cdac_array.gds
 
@@ -22,6 +22,20 @@ build/agree_direct.vvp: benches/agree_controller.sv rtl/controller.sv
 build/agree_inverted.vvp: benches/agree_controller.sv rtl/controller.sv
 	mkdir -p build
 	iverilog -g2012 -s agree_controller -P agree_controller.Inverted=1 -o $@ $^
+
+# controllers that start the reading of transition 8 or 4
+build/agree_transition%_direct.vvp: benches/agree_controller.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s agree_controller -P agree_controller.Inverted=0 -P agree_controller.Transition=$* -o $@ $^
+
+build/agree_transition%_inverted.vvp: benches/agree_controller.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s agree_controller -P agree_controller.Inverted=1 -P agree_controller.Transition=$* -o $@ $^
+
+# controller of the idle bench
+build/idle_controller.vvp: benches/idle_controller.sv rtl/controller.sv
+	mkdir -p build
+	iverilog -g2012 -s idle_controller -o $@ $^
 
 build/controller_tb.vvp: rtl/controller_tb.sv rtl/controller.sv
 	mkdir -p build
@@ -46,6 +60,21 @@ run: all
 # MSB reading on transistors against the model at tt
 agree: all
 	$(SIGNOFF) sim signoff/shemta.toml agree --corner tt
+
+# transitions 8 and 4 on transistors at ss_cold, four ngspice processes
+# The bench is added to a copy of the configuration under build/, so that signoff
+# hands the command its corner, header and netlist.
+agree-transitions: $(foreach transition,8 4,build/agree_transition$(transition)_direct.vvp build/agree_transition$(transition)_inverted.vvp)
+	mkdir -p build/agree_transitions
+	{ cat signoff/shemta.toml; printf '\n[[bench]]\nname = "agree_transitions"\ncommand = "python3 -m shemta.agree_transitions 8 4"\ncell = ["bit_switch", "top_switch", "cdac_array", "comparator", "ota", "integrator", "fb_mux", "phase_gen", "vcm_gen"]\nminutes = 240\n'; } > build/agree_transitions/shemta.toml
+	$(SIGNOFF) sim build/agree_transitions/shemta.toml agree_transitions --corner ss_cold --samples 0
+
+# top plates through the idle entry at the end of a test, at the extreme corners
+IDLE_CELLS := "bit_switch", "top_switch", "cdac_array", "comparator", "ota", "integrator", "fb_mux", "phase_gen", "vcm_gen"
+idle: all build/idle_controller.vvp
+	mkdir -p build/idle
+	{ cat signoff/shemta.toml; printf '\n[[bench]]\nname = "idle"\ncommand = "python3 -m shemta.idle_bench"\ncell = [%s]\n' '$(IDLE_CELLS)'; } > build/idle/idle.toml
+	$(SIGNOFF) sim build/idle/idle.toml idle --corner ss_cold,ff_hot --samples 0 --out build/idle/run
 
 # controller through the stock OpenROAD flow
 flow:

@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module agree_controller #(
-    parameter bit Inverted = 1'b0
+    parameter bit       Inverted   = 1'b0,
+    parameter bit [3:0] Transition = 4'd9
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,6 +29,16 @@ module agree_controller #(
 );
 
   controller core (.*);
+
+  // Choose the transition early in the wake
+  // The wake entry loads index_q with 9, so the deposit waits for ota_en. The wake
+  // holds the new pattern for 24 clocks before the first reset.
+  initial begin
+    @(posedge ota_en);
+    repeat (8) @(negedge clk);
+    #10;
+    core.index_q = Transition;
+  end
 
   // Deposit the state once, 10 ns after a falling edge
   // Every deposit lands between the edges, so no flop of the controller samples it

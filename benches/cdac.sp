@@ -76,8 +76,10 @@ xcmp x_n x_p vssa cmp cmp_b vdda vssa comparator
 
 .control
 set num_threads=1
-option method=gear reltol=1e-6
-tran 0.1n 1.56u
+* reltol 1e-4 and a 1 ns step limit moved no weight, DNL or INL by more than 6e-5 LSB
+* from reltol 1e-6 with a 0.1 ns limit at tt, ss_cold and ff_hot, in a quarter of the time or less.
+option method=gear reltol=1e-4
+tran 0.1n 1.56u 0 1n
 let vd = v(x_p) - v(x_n)
 let k = 0
 while k <= 10

@@ -110,7 +110,8 @@ cdn0 dn0 0 6f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the default solver's gmin stepping fails on the operating point at ss_cold
+option method=gear reltol=1e-4 klu
 save v(vdda) v(s_cm) v(s_in) v(s_int) v(c2) v(q1) v(q2) v(dp9) v(dn9) v(dp0) v(dn0)
 tran 10p 1045n 0 50p
 

@@ -89,7 +89,8 @@ rsum_n sum_n vcm 200
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* KLU, because the default solver's gmin stepping fails on the operating point at ss_cold
+option method=gear reltol=1e-4 klu
 save v(x_p) v(x_n) v(a_p) v(a_n) v(vcm)
 tran 0.1n 1u
 let vd = v(x_p) - v(x_n)

@@ -408,3 +408,74 @@ coefficients (vcm is 0.500 V at every corner), the divider's kT/C noise (common 
 level), vcm settling within 45 to 109 ns, the 397 Ohm switch of the X capacitor at ss_cold, the
 edges of hold when timed as the controller times them, its 7 fF of gate load, and the phi2
 feedback factor of 0.055 with the capacitor floating.
+
+
+Review of the signed-off design
+-------------------------------
+
+The design that met every row of the specification was read again block by block, with short
+variants of its own decks run at the three corners on the extracted array. A fresh reviewer read
+the netlists, the controller and the model for faults at limits, errors and mode changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - G1
+     - The model took its widths from single-bit steps, which swing each X by up to 0.38 V. A
+       transition is decided with X at vcm. The MSB pattern pair applied after a reset gives
+       0.996, 0.942 and 1.103 LSB at tt, ss_cold and ff_hot, against 0.973, 0.920 and 0.953
+       LSB from the single-bit weights, so the model read the MSB 0.15 LSB short at ff_hot and
+       sat at the 2-count limit at tt.
+     - serious
+     - The mct_steps bench applies the ten transition pattern pairs after a reset, in both
+       directions, and the model and the agree bench take their widths and the weights
+       rebuilt from them from it at the run's corner. The single-bit steps stay as the
+       array's own DNL and INL.
+     - mct_steps inside the model and agree benches; runs/mct_steps.md (superposition of the
+       rebuilt weights against 32 code steps at ff_hot, within 0.0005 LSB)
+     - Fixed in the model.
+   * - G2
+     - At ss_cold the transistor reading is 0.155 LSB wider than the MSB pattern pair, and no
+       model term explains it. A gain of the reading would shrink its full scale and clip the
+       MSB pair at the offset limit; an error added to one width would leave about 0.08 LSB in
+       the rebuilt INL.
+     - serious
+     - G2_FIX
+     - agree at every corner; transitions 8 and 4 at ss_cold in runs/agree.md
+     - G2_STATUS
+   * - G3
+     - The model mapped the kit's cap_wcs to 0.9 and cap_bcs to 1.1 of the area capacitance,
+       the reverse of the kit's corner library, so every capacitance the model computed at
+       ss_cold and ff_hot was 20 % off.
+     - minor
+     - shemta/corner.py reads cap_carea from the section of the kit's cornerCAP.lib that the
+       run's header loads.
+     - tests/test_corner.py (a corner file with known values, the kit's own file, and missing
+       or garbled sections)
+     - Fixed in the model. The unit reads 87.47 fF at ss_cold and 71.92 fF at ff_hot.
+   * - G4
+     - When a test ended, S_int opened while s_cm stayed open, and the next falling edge moved
+       the array to 0 with X floating. The idle bench shows X at -0.32 V and 1.23 V at
+       ss_cold, forward-biasing the junctions of the X switches while tm stays high.
+     - minor
+     - The controller tracks in its idle state (smp high), so s_cm holds the top plates at
+       vcm before the array moves. X stays within 0.42 to 0.68 V at ss_cold and 0.48 to 0.57 V
+       at ff_hot.
+     - the idle bench (`make idle`, runs/idle.md); the controller testbench checks smp and
+       ota_en in every idle clock
+     - Fixed in the controller.
+   * - G6
+     - .ci/run took 366 CPU minutes, 59:39 on 8 cores, and CI stops a run at 120 minutes on a
+       machine that may have only 2 cores. Six transistor readings of 2000 to 2500 CPU s were
+       most of it.
+     - moderate
+     - G6_FIX
+     - .ci/run's CPU minutes in the README
+     - G6_STATUS

@@ -228,8 +228,11 @@ module controller (
             inverted_d = 1'b0;
             tally_d    = 8'd0;
             if (index_q == 4'd0) begin
+              // Track while waiting, so the top plates stay at vcm when the array
+              // moves and the floating X is never driven past the rails
               state_d  = IDLE;
               ota_en_d = 1'b0;
+              smp_d    = 1'b1;
             end else begin
               state_d   = RESET;
               index_d   = index_q - 4'd1;

@@ -382,7 +382,7 @@ module controller_tb;
       check({dac, up, fb_on} === before_edge,
             $sformatf("test clock %0d (%s): dac, up or fb_on moved on the rising edge", n, clock_name(kind)));
 
-      check(ota_en === (n < TestClocks) && smp === 1'b0 && cmp_en === 1'b0 && done === 1'b0 &&
+      check(ota_en === (n < TestClocks) && smp === (n >= TestClocks) && cmp_en === 1'b0 && done === 1'b0 &&
             int_rst === (kind == WAKE_CLOCK || kind == RESET_CLOCK) && phase === (kind == PHI2_CLOCK) &&
             code === last_code,
             $sformatf("test clock %0d (%s): ota_en %b int_rst %b phase %b smp %b cmp_en %b done %b",

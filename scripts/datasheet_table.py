@@ -90,20 +90,56 @@ def table(config_path, csv_path):
     return "\n".join(lines)
 
 
+def summary(config_path, csv_path, run):
+    """Markdown table of every row's worst figure and its corner."""
+    measured = values(csv_path)
+    lines = ["| Row | Worst | Corner | Limit | Source | Run |", "|---|---|---|---|---|---|"]
+    for row in rows(config_path):
+        figures = measured.get(row["name"], {})
+        bench = row["figure"].split(".")[0]
+        unit = row.get("unit", "")
+        found = [(worst(figures[corner], row), corner) for corner in CORNERS if corner in figures]
+        if found:
+            pick = min if "min" in row else max
+            value, corner = pick(found, key=lambda entry: entry[0])
+            figure = f"{number(value)} {unit}".strip()
+        else:
+            figure, corner = "not measured", ""
+        if "max" in row and "min" not in row:
+            limit = f"at most {number(row['max'])} {unit}".strip()
+        elif "min" in row:
+            limit = f"at least {number(row['min'])} {unit}".strip()
+        else:
+            limit = "none"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        lines.append(f"| {row['name']} | {figure} | {corner} | {limit} | {SOURCE.get(bench, 'schematic')} | {run} |")
+    return "\n".join(lines)
+
+
+def replace_between_markers(path, body):
+    """Write a table between the markers of a document."""
+    text = path.read_text()
+    if BEGIN not in text or END not in text:
+        raise ValueError(f"{path}: no table markers")
+    head, rest = text.split(BEGIN, 1)
+    _, tail = rest.split(END, 1)
+    path.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
+    print(f"wrote {body.count(chr(10)) - 1} rows into {path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", type=Path, default=Path("signoff/shemta.toml"))
     parser.add_argument("--values", type=Path, default=Path("build/signoff/shemta/spec/values.csv"))
     parser.add_argument("--datasheet", type=Path, default=Path("doc/datasheet.md"))
+    parser.add_argument("--readme", type=Path, help="also write the summary table into this file")
+    parser.add_argument("--run", default="sign-off", help="name of the run, for the summary table")
     arguments = parser.parse_args()
-    text = arguments.datasheet.read_text()
-    if BEGIN not in text or END not in text:
-        raise ValueError(f"{arguments.datasheet}: no table markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    body = table(arguments.config, arguments.values)
-    arguments.datasheet.write_text(f"{head}{BEGIN}\n{body}\n{END}{tail}")
-    print(f"wrote {body.count(chr(10)) - 1} rows into {arguments.datasheet} from {arguments.values}")
+    print(f"reading {arguments.values}")
+    replace_between_markers(arguments.datasheet, table(arguments.config, arguments.values))
+    if arguments.readme:
+        replace_between_markers(arguments.readme, summary(arguments.config, arguments.values, arguments.run))
 
 
 if __name__ == "__main__":

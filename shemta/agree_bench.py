@@ -3,26 +3,17 @@
 import numpy as np
 
 from shemta import corner as corners
-from shemta import linearity, model
+from shemta import model
 
 SEED = 1
+MSB = 9
 READINGS = ("direct", "inverted")
 
 
 def reading_deck(corner, reading):
     """The agree deck with the converter and a controller that starts the given reading."""
-    folder = corner.folder / reading
-    folder.mkdir(parents=True, exist_ok=True)
-    vvp = corners.copy_file(corners.ROOT / "build" / f"agree_{reading}.vvp", folder)
-    controller = (corners.ROOT / "spice" / "controller.sp").read_text()
-    if "$ROOT/build/controller.vvp" not in controller:
-        raise RuntimeError("spice/controller.sp names no $ROOT/build/controller.vvp")
-    controller = controller.replace("$ROOT/build/controller.vvp", f"./{vvp.name}")
-    converter = (corners.ROOT / "spice" / "adc.sp").read_text()
-    return corners.write_deck(corners.ROOT / "benches" / "agree.sp", folder, corner, replace=(
-        (".include ../spice/adc.sp", converter),
-        (".include ../spice/controller.sp", controller),
-    ))
+    return corners.cosim_deck(corner, corners.ROOT / "benches" / "agree.sp", corner.folder / reading,
+                              corners.ROOT / "build" / f"agree_{reading}.vvp")
 
 
 def main():
@@ -36,15 +27,19 @@ def main():
         readings[reading] = (corners.start(deck), deck)
     blocks = corners.start_blocks(corner)
 
-    # Predict the pair from the model
-    figures, weights = corners.finish_blocks(blocks)
-    parameters, _ = corners.parameters(corner, figures, weights)
-    width = linearity.mct_widths(weights)[9]
+    # Predict the pair from the model, with the widths of the pattern steps
+    figures, array = corners.finish_blocks(blocks)
+    parameters, _ = corners.parameters(corner, figures, array.rebuilt)
+    direct_width, inverted_width = array.direct_widths[MSB], array.inverted_widths[MSB]
     rng = np.random.default_rng(SEED)
-    model_direct, model_inverted = (int(count[0]) for count in model.read_pair(width, parameters, rng))
-    print(f"MSB width {width:.4f} LSB from the cdac weights")
+    pair = model.read_pair(direct_width, parameters, rng, inverted_width_lsb=inverted_width)
+    model_direct, model_inverted = (int(count[0]) for count in pair)
+    continuous = model.continuous_pair(direct_width, parameters, inverted_width_lsb=inverted_width)
+    print(f"MSB width {direct_width:.4f} LSB direct and {inverted_width:.4f} LSB inverted, from the pattern steps")
     print(f"model_count_d = {model_direct}")
     print(f"model_count_i = {model_inverted}")
+    print(f"model_continuous_d = {continuous[0]:.3f}")
+    print(f"model_continuous_i = {continuous[1]:.3f}")
 
     # Read the transistor pair
     results = {reading: corners.finish(*run) for reading, run in readings.items()}

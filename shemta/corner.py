@@ -11,13 +11,13 @@ from pathlib import Path
 
 import numpy as np
 
-from shemta import cdac_post, model
+from shemta import cdac_post, linearity, model
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "shemta.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-AREA_SECTION = re.compile(r"cornerCAP\.lib\s+cap_(\w+)")
+CAP_LIBRARY = re.compile(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(cap_\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -29,7 +29,7 @@ class Corner:
     header: Path
     netlist: Path
     kelvin: float
-    area_scale: float
+    mim_area: float      # MIM area capacitance in F/um2 at this corner
 
 
 def corner_from_environment():
@@ -39,17 +39,45 @@ def corner_from_environment():
     if missing:
         raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
     header = Path(os.environ["SIGNOFF_HEADER"])
-    found = AREA_SECTION.search(header.read_text())
-    if not found or found.group(1) not in model.MIM_AREA_SCALE:
-        raise RuntimeError(f"{header}: no MIM corner section")
     return Corner(
         name=os.environ["SIGNOFF_CORNER"],
         folder=Path(os.environ["SIGNOFF_DIR"]),
         header=header,
         netlist=Path(os.environ["SIGNOFF_NETLIST"]),
         kelvin=float(os.environ["SIGNOFF_TEMP"]) + 273.15,
-        area_scale=model.MIM_AREA_SCALE[found.group(1)],
+        mim_area=mim_area_from_header(header),
     )
+
+
+def mim_area_from_header(header):
+    """MIM area capacitance of the corner section that a run header loads."""
+    found = CAP_LIBRARY.findall(Path(header).read_text())
+    if len(found) != 1:
+        raise RuntimeError(f"{header}: {len(found)} cornerCAP.lib sections, not one")
+    library, section = found[0]
+    return mim_area_from_library(Path(library).read_text(), section)
+
+
+def mim_area_from_library(text, section):
+    """cap_carea in F/um2 from one section of the kit's cornerCAP.lib text."""
+    inside, value = False, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib" and words[1].lower() == section.lower():
+            inside = True
+        elif inside and words and words[0].lower() == ".endl":
+            break
+        elif inside:
+            match = re.fullmatch(r"\.param\s+cap_carea\s*=\s*(\S+)", line.strip(), re.IGNORECASE)
+            if match:
+                value = 1.0
+                for factor in match.group(1).split("*"):
+                    value *= float(factor)
+    if value is None:
+        raise RuntimeError(f"no cap_carea in section {section} of cornerCAP.lib")
+    if not 0.5e-15 < value < 5e-15:
+        raise RuntimeError(f"cap_carea of {section} is {value:g} F/um2, not a MIM area law")
+    return value
 
 
 def spec_limit(row, bound):
@@ -96,7 +124,7 @@ def subcircuit_lines(netlist_text, name):
     return lines
 
 
-def capacitors(netlist_text, name, area_scale):
+def capacitors(netlist_text, name, mim_area):
     """(node, node, farad) of every capacitor and MIM in one subcircuit."""
     found = []
     for line in subcircuit_lines(netlist_text, name):
@@ -106,18 +134,18 @@ def capacitors(netlist_text, name, area_scale):
         elif words[0][0] in "Xx" and "cap_cmim" in words:
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
             width, length = spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6
-            found.append((words[1], words[2], model.mim_farad(width, length, area_scale)))
+            found.append((words[1], words[2], model.mim_farad(width, length, mim_area)))
     return found
 
 
-def mim_between(netlist_text, name, node, other, area_scale):
+def mim_between(netlist_text, name, node, other, mim_area):
     """MIM capacitance from one node to another, without parasitics."""
     total = 0.0
     for line in subcircuit_lines(netlist_text, name):
         words = line.split()
         if words[0][0] in "Xx" and "cap_cmim" in words and {words[1], words[2]} == {node, other}:
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            total += model.mim_farad(spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6, area_scale)
+            total += model.mim_farad(spice_number(sizes["w"]) * 1e6, spice_number(sizes["l"]) * 1e6, mim_area)
     if total <= 0:
         raise RuntimeError(f"no MIM from {node} to {other} in {name}")
     return total
@@ -181,7 +209,7 @@ def figure(figures, name, deck):
     return figures[name]
 
 
-BLOCK_BENCHES = ("cdac", "ota_loop", "ota_offset", "comparator", "comparator_noise")
+BLOCK_BENCHES = ("cdac", "mct_steps", "ota_loop", "ota_offset", "comparator", "comparator_noise")
 
 
 def start_blocks(corner):
@@ -193,13 +221,38 @@ def start_blocks(corner):
     return runs
 
 
+@dataclass(frozen=True)
+class Array:
+    """The array as its benches measured it, in LSB."""
+
+    weights: np.ndarray             # single-bit steps, the array's own figure
+    direct_widths: np.ndarray       # transition widths from the pattern steps
+    inverted_widths: np.ndarray
+
+    @property
+    def widths(self):
+        """Width of each transition, the mean of both directions."""
+        return (self.direct_widths + self.inverted_widths) / 2
+
+    @property
+    def rebuilt(self):
+        """Weights rebuilt from the transition widths."""
+        return linearity.weights_from_widths(self.widths)
+
+
 def finish_blocks(runs):
-    """Figures of every block bench, and the array's weights."""
+    """Figures of every block bench, and the array as they measured it."""
     figures = {}
     for bench, (process, deck) in runs.items():
         figures[bench] = finish(process, deck)
-    weights = cdac_post.read_weights(runs["cdac"][1].parent / "weights.txt")
-    return figures, weights
+    weights_path = runs["cdac"][1].parent / "weights.txt"
+    direct, inverted = cdac_post.read_pattern_widths(runs["mct_steps"][1].parent / "steps.txt", weights_path)
+    array = Array(weights=cdac_post.read_weights(weights_path), direct_widths=direct, inverted_widths=inverted)
+    single = linearity.mct_widths(array.weights)
+    print("transition  single-bit  pattern direct  pattern inverted  (LSB)")
+    for bit in reversed(range(model.BITS)):
+        print(f"{bit:10d}  {single[bit]:10.4f}  {direct[bit]:14.4f}  {inverted[bit]:16.4f}")
+    return figures, array
 
 
 # Parameters
@@ -218,16 +271,17 @@ class Capacitance:
 def capacitance(corner, comparator_input_farad):
     """Capacitances from signoff's netlist and the kit's MIM law."""
     text = corner.netlist.read_text()
-    scale = corner.area_scale
-    array = capacitors(text, "cdac_array", scale)
-    top = capacitors(text, "top_switch", scale)
-    integrator = capacitors(text, "integrator", scale)
+    mim_area = corner.mim_area
+    print(f"MIM area law {mim_area * 1e15:.4f} fF/um2 from the kit's corner section")
+    array = capacitors(text, "cdac_array", mim_area)
+    top = capacitors(text, "top_switch", mim_area)
+    integrator = capacitors(text, "integrator", mim_area)
 
     # Count the own-unit fringe of bit 9 with its 16 units
-    mim_unit = mim_between(text, "cdac_array", "b_p9", "x_p", scale) / 16
+    mim_unit = mim_between(text, "cdac_array", "b_p9", "x_p", mim_area) / 16
     unit = between(array, "b_p9", "x_p") / 16
-    csr = mim_between(text, "integrator", "top_p", "fb_p", scale)
-    cf = mim_between(text, "integrator", "sum_p", "out_p", scale)
+    csr = mim_between(text, "integrator", "top_p", "fb_p", mim_area)
+    cf = mim_between(text, "integrator", "sum_p", "out_p", mim_area)
 
     # The X capacitor's bottom plate floats in test mode
     x_array = on_node(array, "x_p")
@@ -285,3 +339,19 @@ def run_command(main, name):
         main()
     except (OSError, RuntimeError, ValueError, KeyError) as error:
         sys.exit(f"{name}: {error}")
+
+
+def cosim_deck(corner, deck, folder, vvp, replace=()):
+    """A converter deck with its controller compiled from a bench wrapper."""
+    folder.mkdir(parents=True, exist_ok=True)
+    local = copy_file(vvp, folder)
+    controller = (ROOT / "spice" / "controller.sp").read_text()
+    if "$ROOT/build/controller.vvp" not in controller:
+        raise RuntimeError("spice/controller.sp names no $ROOT/build/controller.vvp")
+    controller = controller.replace("$ROOT/build/controller.vvp", f"./{local.name}")
+    converter = (ROOT / "spice" / "adc.sp").read_text()
+    return write_deck(deck, folder, corner, replace=(
+        (".include ../spice/adc.sp", converter),
+        (".include ../spice/controller.sp", controller),
+        *replace,
+    ))

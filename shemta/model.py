@@ -20,10 +20,9 @@ BRIDGE_UNITS = 2
 SHUNT_UNITS = 28
 LSB_NODE_UNITS = 62         # everything on A but the bridge, in units
 
-# Kit's MIM law (cap_cmim)
+# Kit's MIM law (cap_cmim), typical area term; corners take theirs from the kit
 MIM_AREA_F_PER_UM2 = 1.5e-15
 MIM_PERIMETER_F_PER_UM = 40e-18
-MIM_AREA_SCALE = {"typ": 1.0, "wcs": 0.9, "bcs": 1.1}
 MIM_MISMATCH_UM = 0.01      # relative sigma times sqrt(area in um2)
 
 # A clipped pair only says that the width lies beyond the reading's full scale
@@ -47,9 +46,9 @@ class Parameters:
 
 # Capacitance
 
-def mim_farad(width_um, length_um, area_scale=1.0):
+def mim_farad(width_um, length_um, area_f_per_um2=MIM_AREA_F_PER_UM2):
     """Capacitance of one cap_cmim, area and perimeter terms."""
-    area = width_um * length_um * MIM_AREA_F_PER_UM2 * area_scale
+    area = width_um * length_um * area_f_per_um2
     return area + 2 * (width_um + length_um) * MIM_PERIMETER_F_PER_UM
 
 
@@ -176,10 +175,23 @@ def read(width_lsb, parameters, rng=None, cycles=CYCLES, trace=False):
     return count
 
 
-def read_pair(width_lsb, parameters, rng=None):
-    """Direct and inverted counts of one transition."""
+def read_pair(width_lsb, parameters, rng=None, inverted_width_lsb=None):
+    """Direct and inverted counts of one transition.
+
+    The inverted reading moves the complemented patterns, whose width can differ
+    slightly from the direct one on transistors.
+    """
     width = np.asarray(width_lsb, dtype=float)
-    return read(width, parameters, rng), read(-width, parameters, rng)
+    inverted = width if inverted_width_lsb is None else np.asarray(inverted_width_lsb, dtype=float)
+    return read(width, parameters, rng), read(-inverted, parameters, rng)
+
+
+def continuous_pair(width_lsb, parameters, inverted_width_lsb=None):
+    """Direct and inverted counts of a lossless reading, before rounding to decisions."""
+    inverted = width_lsb if inverted_width_lsb is None else inverted_width_lsb
+    scale = CYCLES / (2 * parameters.feedback_lsb)
+    offset = np.mean(parameters.offset_lsb)
+    return CYCLES / 2 + scale * (width_lsb + offset), CYCLES / 2 + scale * (offset - inverted)
 
 
 def rebuilt_inl(count_direct, count_inverted):

@@ -29,7 +29,9 @@ def write_worst(path, weights, direct, inverted):
 def main():
     corner = corners.corner_from_environment()
     print(f"model at {corner.name}")
-    figures, weights = corners.finish_blocks(corners.start_blocks(corner))
+    figures, array = corners.finish_blocks(corners.start_blocks(corner))
+    weights = array.rebuilt
+    print("weights rebuilt from the pattern widths: " + " ".join(f"{weight:.3f}" for weight in weights))
     parameters, caps = corners.parameters(corner, figures, weights)
 
     # Draw the instances

@@ -53,7 +53,7 @@ xckb ck ckb vdda vssa pg_inv size=4
 
 * delayed clock
 * Six long stages and an inverter put ck_dly about 2.9 ns behind ck at tt. This delay
-* sets the S_int closing after the mid-phase array change, the CMFB non-overlap and c2.
+* sets the CMFB non-overlap and c2, and the S_int closing in phi2 starts from it.
 xckb_dly1 ckb ckb_dly_a vdda vssa pg_delay2
 xckb_dly2 ckb_dly_a ckb_dly_b vdda vssa pg_delay2
 xckb_dly3 ckb_dly_b ckb_dly vdda vssa pg_delay2
@@ -72,8 +72,22 @@ xota_en_b ota_en ota_en_b vdda vssa pg_inv
 xint_rst_b int_rst int_rst_b vdda vssa pg_inv
 xphase_b phase phase_b vdda vssa pg_inv
 
+* late copy of ckb for S_int in phi2
+* Six inverters of L = 2 um close S_int about 13 ns after the array lines move, so that the
+* bottom plates settle while X floats and only the net charge of the pattern reaches the
+* integrator. The loop settles in about 6 ns at ss_cold, and charge that arrives late in
+* phi2 is only partly counted.
+xckb_int_dly1 ckb_dly ckb_int_dly_a vdda vssa pg_inv length=2u
+xckb_int_dly2 ckb_int_dly_a ckb_int_dly_b vdda vssa pg_inv length=2u
+xckb_int_dly3 ckb_int_dly_b ckb_int_dly_c vdda vssa pg_inv length=2u
+xckb_int_dly4 ckb_int_dly_c ckb_int_dly_d vdda vssa pg_inv length=2u
+xckb_int_dly5 ckb_int_dly_d ckb_int_dly_e vdda vssa pg_inv length=2u
+xckb_int_dly6 ckb_int_dly_e ckb_int_dly vdda vssa pg_inv length=2u
+xckb_int_late_b ckb ckb_int_dly ckb_int_late_b vdda vssa pg_nand2
+xckb_int_late ckb_int_late_b ckb_int_late vdda vssa pg_inv
+
 * S_int, closed late in phi2 and in reset
-xint_phi2_b phase ckb_late int_phi2_b vdda vssa pg_nand2
+xint_phi2_b phase ckb_int_late int_phi2_b vdda vssa pg_nand2
 xint_on int_phi2_b int_rst_b int_on vdda vssa pg_nand2
 xs_int_b int_on ota_en s_int_b vdda vssa pg_nand2
 * 12 units for about 120 fF of S_int gates in both top switches and both CsR switches
@@ -116,7 +130,10 @@ xc1_b cmp_en ckb c1_b vdda vssa pg_nand2
 xc1 c1_b c1 vdda vssa pg_inv size=6
 
 * test comparator clock, fires about 3 ns into phi1
-xc2_b ota_en phase_b ck_dly c2_b vdda vssa pg_nand3
+* c2 stays low while the integrator is reset. The reset holds both inputs equal, so a
+* decision there starts from the metastable point, costs energy and is never used.
+xc2_en ota_en_b int_rst c2_en vdda vssa pg_nor2
+xc2_b c2_en phase_b ck_dly c2_b vdda vssa pg_nand3
 * 6 units, as c1, for the same comparator
 xc2 c2_b c2 vdda vssa pg_inv size=6
 

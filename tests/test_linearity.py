@@ -134,3 +134,42 @@ def test_weights_file_garbled_fails(tmp_path):
     path.write_text("step0 1.0 extra\n")
     with pytest.raises(ValueError, match="cannot read"):
         cdac_post.read_weights(path)
+
+
+def write_binary_steps(path):
+    lines = [f"step{i} {2.0 ** i * 1e-3}" for i in range(10)] + ["step_term 1e-3"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pattern_widths_normalise_by_the_single_bit_steps(tmp_path):
+    weights = tmp_path / "weights.txt"
+    write_binary_steps(weights)
+    steps = tmp_path / "steps.txt"
+    lines = [f"direct{i} {-(1.0 + i / 10) * 1e-3}" for i in range(10)]
+    lines += [f"inverted{i} {(1.0 - i / 100) * 1e-3}" for i in range(10)]
+    steps.write_text("\n".join(lines) + "\n")
+    direct, inverted = cdac_post.read_pattern_widths(steps, weights)
+    assert direct == pytest.approx(1.0 + np.arange(10) / 10)
+    assert inverted == pytest.approx(1.0 - np.arange(10) / 100)
+
+
+def test_pattern_widths_missing_direction_fails(tmp_path):
+    weights = tmp_path / "weights.txt"
+    write_binary_steps(weights)
+    steps = tmp_path / "steps.txt"
+    steps.write_text("\n".join(f"direct{i} -1e-3" for i in range(10)) + "\n")
+    with pytest.raises(ValueError, match="inverted0"):
+        cdac_post.read_pattern_widths(steps, weights)
+
+
+def test_pattern_widths_repeated_or_garbled_line_fails(tmp_path):
+    weights = tmp_path / "weights.txt"
+    write_binary_steps(weights)
+    steps = tmp_path / "steps.txt"
+    lines = [f"direct{i} -1e-3" for i in range(10)] + [f"inverted{i} 1e-3" for i in range(10)]
+    steps.write_text("\n".join(lines + ["direct3 -2e-3"]) + "\n")
+    with pytest.raises(ValueError, match="twice"):
+        cdac_post.read_pattern_widths(steps, weights)
+    steps.write_text("\n".join(lines[:-1] + ["inverted9 nan"]) + "\n")
+    with pytest.raises(ValueError, match="not finite"):
+        cdac_post.read_pattern_widths(steps, weights)

@@ -102,3 +102,14 @@ def test_widest_allowed_msb_at_the_offset_limit_does_not_clip():
     for offset in (2.193, -2.193):
         direct, inverted = model.read_pair(1.75, model.replace(parameters, offset_lsb=offset))
         assert not model.clipped(direct, inverted)[0]
+
+
+def test_continuous_pair_of_one_lsb_is_80_and_48():
+    assert model.continuous_pair(1.0, ideal()) == pytest.approx((80.0, 48.0))
+    assert model.continuous_pair(1.0, ideal(offset_lsb=0.25)) == pytest.approx((84.0, 52.0))
+
+
+def test_inverted_width_reads_apart_from_the_direct_one():
+    direct, inverted = model.read_pair(1.0, ideal(), inverted_width_lsb=0.5)
+    assert (direct[0], inverted[0]) == (80, 56)
+    assert model.continuous_pair(1.0, ideal(), inverted_width_lsb=0.5) == pytest.approx((80.0, 56.0))

@@ -100,3 +100,12 @@ The model bench gave 58.37 dB of SNDR at ff_hot against the 59 dB stretch row (5
 
 ## Logic fault not counted as caught (sign-off faults)
 With the planted controller slip the testbench printed 6231 failures and returned 1, so `make -s logic` exited non-zero and signoff read the run as one that gave no value, not as a row that failed. The sign-off's logic bench is now `make -s logic-figures`, which passes the testbench's figures on and fails only when the testbench did not run.
+
+## Floating top plates after a test (idle bench, ss_cold and ff_hot)
+When a test ended, the OTA powered down and S_int opened while s_cm stayed open, and the next falling edge moved the array from its last pattern to 0 with X floating. X fell to -0.32 V at ss_cold (-0.24 V at ff_hot) and rose to 1.26 V, forward-biasing the junctions of the X switches until tm fell. The controller now tracks in its idle state (smp high), which closes s_cm before the array moves.
+
+## Sink imbalance at the crossings (ota_wake, ss 85 C, ff 1.08 V 85 C, ff -40 C)
+ota_wake read 23.2, 45.6 and 56.5 mV against 20 mV. With their gates on bias_n, the fixed sinks took 4.5 and 4.3 uA a side more than the folding stage at the two hot crossings and 5.0 uA less at ff -40 C, because bias_p comes from a long NMOS whose drain follows vdda and the tail runs near triode at ss -40 C, so no fixed ratio balances every corner. The difference flows into vcm through the closed reset for the whole wake. A replica bias of the fixed sinks meets the row at all eight corners (runs/attempts/ota_wake_crossings.md) but is not adopted yet.
+
+## vcm latch with a replica sink bias (ota_wake trial, ss_bcs)
+A first replica bias of the fixed sinks read 175 mV, with vcm sliding from 0.42 to 0.22 V during the wake. The replica's input branch starved faster than the real pair as vcm fell, which raised the sinks, which pulled more current out of vcm through the closed reset, a loop with a gain above one. A wider replica input removed the second operating point, with a thin margin.
