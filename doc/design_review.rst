@@ -447,7 +447,12 @@ the netlists, the controller and the model for faults at limits, errors and mode
        MSB pair at the offset limit; an error added to one width would leave about 0.08 LSB in
        the rebuilt INL.
      - serious
-     - G2_FIX
+     - The readings of transitions 8 and 4 at ss_cold (76 and 52, 79 and 49) showed an error
+       added to each width with its own sign, not a gain. S_int closed 2.5 ns after the bit
+       lines moved, so each pattern's switching transient, a pulse five times the net charge
+       at first, went into a loop that settles with about 6.2 ns at ss_cold. S_int now closes
+       about 13 ns after the lines, once the plates have settled with X floating. c2 also
+       stays low while the integrator is reset.
      - agree at every corner; transitions 8 and 4 at ss_cold in runs/agree.md
      - G2_STATUS
    * - G3
@@ -476,6 +481,10 @@ the netlists, the controller and the model for faults at limits, errors and mode
        machine that may have only 2 cores. Six transistor readings of 2000 to 2500 CPU s were
        most of it.
      - moderate
-     - G6_FIX
+     - The cdac bench runs at reltol 1e-4 with a 1 ns step limit (about five times cheaper,
+       weights within 6e-5 LSB at the three corners), and mct_steps was sized for time. Looser
+       settings of the readings stopped with "timestep too small" where the second comparator
+       decided from equal inputs in reset. c2 now stays low in reset, and the looser settings
+       are to be tried again on that circuit (runs/sim_time.md).
      - .ci/run's CPU minutes in the README
      - G6_STATUS

@@ -11,7 +11,12 @@ Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measure
  clk ──► phase_gen ◄── controller lines          └── fb_mux ◄── up, fb_on                  d_cosim)
 ```
 
-The user guide, with pins, timing, the firmware's rebuild of DNL and INL, and every row of the specification with its figure at each corner, is the datasheet, `doc/datasheet.md`.
+## Results
+
+Every row of the specification, with its worst figure over the three sign-off corners (tt, ss_cold and ff_hot) and the mismatch samples where a row has them. The table is written by `scripts/datasheet_table.py` from the values of the run it names, and the datasheet (`doc/datasheet.md`) gives every corner, the pins, the timing and the firmware's rebuild of DNL and INL.
+
+<!-- performance table: begin -->
+<!-- performance table: end -->
 
 ## Quick start
 
@@ -22,6 +27,8 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 | `make run` | builds the controller and converts eight DC inputs on transistors at tt, then prints the codes |
 | `make test` | runs pytest, the controller testbench and `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make agree` | reads the MSB transition direct and inverted on transistors at tt, as two ngspice processes, and compares the pair with the model |
+| `make agree-transitions` | reads transitions 8 and 4 direct and inverted on transistors at ss_cold, four ngspice processes of about 35 CPU minutes each |
+| `make idle` | runs the whole converter through the controller's idle entry at ss_cold and ff_hot and prints the extremes of X and A |
 | `make flow` | takes the controller through the stock OpenROAD flow and prints its violations, slacks and power |
 | `make plots` | draws the datasheet's curves from the last `signoff run` |
 
@@ -35,6 +42,7 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 |---|---|
 | adc_dc | the whole converter with the controller in d_cosim, eight DC conversions over full scale, and the supply power |
 | cdac | the array with its bit and top-plate switches, each bit stepped alone, and the DNL and INL of the weights |
+| mct_steps | the same array with each transition's pattern pair applied after a reset, in both directions, so that X stays near vcm as it does when a transition is read (run inside model and agree) |
 | ota_loop, ota_wake, ota_offset | the integrator loop (Tian's method, with the CM and booster loops broken inside the OTA), the wake-up and a saturated reading, and the offset |
 | residue | what phi1 leaves on X in test mode |
 | model | the block benches at the run's corner, then the Python model: 100 self-test instances and the SNDR of a full-scale sine |
@@ -42,13 +50,11 @@ You need the machine's tools: ngspice 45, Icarus Verilog, the IHP SG13G2 kit und
 | logic | the controller's self-checking testbench in Icarus |
 | flow | the controller through ORFS, timed at the slow and fast Liberty corners |
 
-The model (`shemta/model.py`) converts with the measured bit weights, the comparator's noise referred to the input through the attenuation of X, and kT/C of sampling. Its self-test reading is a leaky integrator with the CsR feedback of the kit's capacitance law, the OTA's gain and offset, and the second comparator's offset and noise. Every parameter comes from a block bench at the corner of the run or from the netlist that signoff hands over, and `shemta/corner.py` prints each one with its source. The comparator noise is an estimate from .noise. The self-test instances draw every unit of both sides from the kit's MIM mismatch law (0.14 % for a unit) around the measured weights, and carry the integrator offset at the ota_offset limit of 3.9 mV.
+The model (`shemta/model.py`) takes its transition widths from the pattern steps of mct_steps, divided by the LSB of the cdac bench's single-bit steps, and rebuilds the weights from them (runs/mct_steps.md shows that the rebuilt weights predict 32 other code steps within 0.0005 LSB at ff_hot). It converts with these weights, the comparator's noise referred to the input through the attenuation of X, and kT/C of sampling. Its self-test reading is a leaky integrator with the CsR feedback of the kit's capacitance law, the OTA's gain and offset, and the second comparator's offset and noise. Every parameter comes from a block bench at the corner of the run or from the netlist that signoff hands over, and `shemta/corner.py` prints each one with its source. The comparator noise is an estimate from .noise. The capacitances follow the kit's MIM law, with the area term read from the corner section of cornerCAP.lib that the run loads. The self-test instances draw every unit of both sides from the kit's MIM mismatch law (0.14 % for a unit) around the rebuilt weights, and carry the integrator offset at the ota_offset limit of 3.9 mV.
 
-The agree bench needs a controller that starts the reading it simulates, so `benches/agree_controller.sv` wraps the product's controller and deposits that state once, in the middle of a clock. It is compiled into `build/agree_direct.vvp` and `build/agree_inverted.vvp` and never into the product.
+The agree bench needs a controller that starts the reading it simulates, so `benches/agree_controller.sv` wraps the product's controller and deposits that state once, in the middle of a clock. It is compiled into `build/agree_direct.vvp` and `build/agree_inverted.vvp` (and, with a Transition parameter, into the readings of `make agree-transitions`) and never into the product. `benches/idle_controller.sv` does the same for the idle bench.
 
-## Results
-
-The datasheet's performance table holds every row of the specification with its figure at each corner, from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122. All 26 rows were met there, with the worst figures 0.46 LSB of DC error, 7.16 uW of vdda power at tt, 0.325 LSB of DNL over the array's mismatch samples, 69.06 dB of OTA gain and 13.5 mV of wake error. The model's self-test gave 0.0184 LSB at worst (instance 44 at tt, limit 0.25 LSB), and the MSB reading on transistors differed from the model by 2, 7 and 6 counts at tt, ss_cold and ff_hot (limits 2 at tt and 8 at every corner). The stretch row for SNDR reads 59.2 dB at ff_hot.
+## Other figures
 
 Figures that no row holds, each from `signoff sim signoff/shemta.toml BENCH --corner CORNER` on the schematic:
 
@@ -57,7 +63,9 @@ Figures that no row holds, each from `signoff sim signoff/shemta.toml BENCH --co
 | SAR comparator decision time at 1 mV | 5.9 ns | 16.2 ns | 3.4 ns | 20 ns | comparator |
 | comparator input noise, an estimate from .noise | 0.29 mV rms | 0.18 mV rms | 0.40 mV rms | 0.4 mV | comparator_noise |
 | comparator energy a decision | 246 fJ | 202 fJ | 306 fJ | | comparator |
-| smallest ordering margin of the phase generator alone | 1.68 ns | 1.82 ns | 1.68 ns | 0.5 ns | phase_gen |
+| smallest ordering margin of the phase generator alone | 1.73 ns | 1.82 ns | 1.68 ns | 0.5 ns | phase_gen |
+| S_int closing after the array lines in phi2 | 12.6 ns | 13.2 ns | 12.4 ns | | phase_gen |
+| top plates after a test, lowest and highest | | 0.424 to 0.676 V | 0.478 to 0.570 V | vssa to vdda | idle (`make idle`) |
 | vcm within 0.5 mV after the references rise | 1.5 us | 2.2 us | 0.94 us | | startup |
 
 The drawn array measures 193.3 um by 173.3 um with 170 dummy units and passes DRC and LVS in `signoff run signoff/cdac_array.toml`. Its worst coupling from a switched net to X beyond the units' own fringe is 0.111 fF against the 0.25 fF rule (`scripts/array_coupling.py` on `signoff extract`). The crossings of the corners are in runs/crossings.md, and at three of them ota_wake misses its 20 mV (listed in `signoff/pending`).

@@ -47,7 +47,7 @@ Bring up vdda and the references first. The common-mode reference vcm then settl
 
 ## Self-test
 
-Raise tm to start the test. After two clocks of synchronisation the test amplifier wakes for 32 clocks with its integrator reset. The controller then reads transitions 9 down to 0. Each transition gets a direct and an inverted reading, each a two-clock reset and 128 integration cycles of two clocks, and the pair is published with a one-clock `valid` strobe and its transition number on `mct`. A whole test takes 2 + 32 + 20 × 258 = 5194 clocks (325 µs). The amplifier then powers down and the controller waits. Lower tm to return to conversions, which restart with four clocks of tracking. Lowering tm during a test abandons it.
+Raise tm to start the test. After two clocks of synchronisation the test amplifier wakes for 32 clocks with its integrator reset. The controller then reads transitions 9 down to 0. Each transition gets a direct and an inverted reading, each a two-clock reset and 128 integration cycles of two clocks, and the pair is published with a one-clock `valid` strobe and its transition number on `mct`. A whole test takes 2 + 32 + 20 × 258 = 5194 clocks (325 µs). The amplifier then powers down and the controller waits with the array tracking the inputs and the top plates held at vcm. Lower tm to return to conversions, which restart with four clocks of tracking. Lowering tm during a test abandons it.
 
 A reading counts the high decisions of the incremental converter, so
 

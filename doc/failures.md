@@ -109,3 +109,12 @@ ota_wake read 23.2, 45.6 and 56.5 mV against 20 mV. With their gates on bias_n, 
 
 ## vcm latch with a replica sink bias (ota_wake trial, ss_bcs)
 A first replica bias of the fixed sinks read 175 mV, with vcm sliding from 0.42 to 0.22 V during the wake. The replica's input branch starved faster than the real pair as vcm fell, which raised the sinks, which pulled more current out of vcm through the closed reset, a loop with a gain above one. A wider replica input removed the second operating point, with a thin margin.
+
+## Transition readings off their pattern widths (agree readings, ss_cold)
+At ss_cold the transistors read the MSB 82 and 47 (0.16 LSB wider than its pattern pair), transition 8 76 and 52 (0.19 LSB narrower) and transition 4 79 and 49. S_int closed 2.5 ns after the bit lines moved, while the bottom plates of one pattern were still moving at different speeds, so the charge reached the summing node as a pulse five times its final size. The loop settles with about 6.2 ns at ss_cold and counted the late part of each transient only in part. S_int now closes about 13 ns after the lines, once the plates have settled with X floating.
+
+## Operating point of the residue and phase_gen decks (ss_cold)
+With the longer S_int delay chain, gmin and source stepping failed on the operating point at ss_cold and the deck stopped. The deck as it stood before passed only through dynamic gmin stepping. Both decks now use KLU, which finds the operating point directly and gives the same residue (0.00820 LSB).
+
+## Time step too small with looser reading settings (agree cuts, tt and ss_cold)
+A step limit of 2 to 4 ns, or xtrtol 14, stopped the reading with "timestep too small" 2 to 3 ns after a falling edge. The second comparator was clocked in every reset clock and decided from equal inputs, a metastable start at which Newton failed at any step. c2 now stays low while the integrator is reset. The looser settings have not been tried again on that circuit.
