@@ -454,7 +454,10 @@ the netlists, the controller and the model for faults at limits, errors and mode
        about 13 ns after the lines, once the plates have settled with X floating. c2 also
        stays low while the integrator is reset.
      - agree at every corner; transitions 8 and 4 at ss_cold in runs/agree.md
-     - G2_STATUS
+     - Fixed in the phase generator. At ss_cold transitions 9 and 8 both read 78 and 50
+       (model 79 and 49), where they read 82 and 47 and 76 and 52 before, and at tt the MSB
+       reads 80 and 48 as the model does. A factor of about 0.93 common to every width
+       remains at ss_cold and is not in the model (runs/agree.md).
    * - G3
      - The model mapped the kit's cap_wcs to 0.9 and cap_bcs to 1.1 of the area capacitance,
        the reverse of the kit's corner library, so every capacitance the model computed at
@@ -487,4 +490,7 @@ the netlists, the controller and the model for faults at limits, errors and mode
        decided from equal inputs in reset. c2 now stays low in reset, and the looser settings
        are to be tried again on that circuit (runs/sim_time.md).
      - .ci/run's CPU minutes in the README
-     - G6_STATUS
+     - Open. `.ci/run` took 514 CPU minutes and 1:19:07 on 8 cores on commit efa971e, more
+       than before, because the G2 repair adds a third burst of time points to every
+       integration clock (readings of 2900 to 3400 CPU s). Looser reading settings on the
+       repaired circuit are the next step.

@@ -16,6 +16,36 @@ Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measure
 Every row of the specification, with its worst figure over the three sign-off corners (tt, ss_cold and ff_hot) and the mismatch samples where a row has them. The table is written by `scripts/datasheet_table.py` from the values of the run it names, and the datasheet (`doc/datasheet.md`) gives every corner, the pins, the timing and the firmware's rebuild of DNL and INL.
 
 <!-- performance table: begin -->
+| Row | Worst | Corner | Limit | Source | Run |
+|---|---|---|---|---|---|
+| agreement | 0 counts | tt | at most 2 counts | schematic and extracted array, against the model | CI run of efa971e |
+| agreement_corners | 2 counts | ss_cold | at most 8 counts | schematic and extracted array, against the model | CI run of efa971e |
+| adc_dc_typical | 0.46 LSB | tt | at most 2 LSB | schematic, extracted array | CI run of efa971e |
+| adc_dc | 0.46 LSB | tt | at most 2 LSB | schematic, extracted array | CI run of efa971e |
+| power | 10.58 uW | tt | at most 50 uW | schematic, extracted array | CI run of efa971e |
+| cdac_dnl | 0.0789 LSB | ss_cold | at most 0.75 LSB | schematic, extracted array | CI run of efa971e |
+| cdac_inl | 0.09029 LSB | ff_hot | at most 1.5 LSB | schematic, extracted array | CI run of efa971e |
+| cdac_dnl_mismatch | 0.3249 LSB | tt | at most 0.75 LSB | schematic, extracted array | CI run of efa971e |
+| cdac_inl_mismatch | 0.2463 LSB | tt | at most 1.5 LSB | schematic, extracted array | CI run of efa971e |
+| ota_gain | 69.06 dB | ss_cold | at least 60 dB | schematic, extracted array | CI run of efa971e |
+| ota_pm | 67.36 deg | ss_cold | at least 60 deg | schematic, extracted array | CI run of efa971e |
+| ota_cm_pm | 92.92 deg | tt | at least 45 deg | schematic, extracted array | CI run of efa971e |
+| ota_boost_pm | 61.4 deg | ss_cold | at least 45 deg | schematic, extracted array | CI run of efa971e |
+| ota_wake | 13.41 mV | ff_hot | at most 20 mV | schematic, extracted array | CI run of efa971e |
+| ota_offset | 1.31 mV | ss_cold | at most 3.9 mV | schematic | CI run of efa971e |
+| selftest | 0.01773 LSB | tt | at most 0.25 LSB | model, from schematic benches and the extracted array | CI run of efa971e |
+| sndr | 59.27 dB | ff_hot | at least 59 dB (stretch) | model, from schematic benches and the extracted array | CI run of efa971e |
+| logic_failures | 0 | tt | at most 0 | RTL in Icarus | CI run of efa971e |
+| logic_checks | 1.617e+05 | tt | at least 1024 | RTL in Icarus | CI run of efa971e |
+| logic_reset | 0 | tt | at most 0 | RTL in Icarus | CI run of efa971e |
+| flow_routing | 0 | tt | at most 0 | routed controller | CI run of efa971e |
+| flow_antenna | 0 | tt | at most 0 | routed controller | CI run of efa971e |
+| flow_slow_setup | 16.74 ns | tt | at least 0 ns | routed controller | CI run of efa971e |
+| flow_slow_hold | 0.3781 ns | tt | at least 0 ns | routed controller | CI run of efa971e |
+| flow_fast_setup | 17.75 ns | tt | at least 0 ns | routed controller | CI run of efa971e |
+| flow_fast_hold | 0.1306 ns | tt | at least 0 ns | routed controller | CI run of efa971e |
+| controller_power | 136.7 uW | tt | none (stretch) | routed controller | CI run of efa971e |
+| top_residue | 0.009274 LSB | ff_hot | at most 0.03 LSB | schematic, extracted array | CI run of efa971e |
 <!-- performance table: end -->
 
 ## Quick start
@@ -70,7 +100,7 @@ Figures that no row holds, each from `signoff sim signoff/shemta.toml BENCH --co
 
 The drawn array measures 193.3 um by 173.3 um with 170 dummy units and passes DRC and LVS in `signoff run signoff/cdac_array.toml`. Its worst coupling from a switched net to X beyond the units' own fringe is 0.111 fF against the 0.25 fF rule (`scripts/array_coupling.py` on `signoff extract`). The crossings of the corners are in runs/crossings.md, and at three of them ota_wake misses its 20 mV (listed in `signoff/pending`).
 
-CPU time of one run at tt, one ngspice thread: each agree reading 2550 s (1960 s at ss_cold, 2390 s at ff_hot), adc_dc 26 to 28 minutes, the model bench about 7 minutes (the cdac bench in it takes most), residue about 4 minutes, ota_loop 85 s, the controller's flow about 6 minutes on two cores. The whole sign-off of commit 0fbb122 took 89 minutes of wall time on 8 cores (528 CPU minutes), most of it the agree bench, which starts about 20 minutes in, in signoff's order, and runs its two readings beside the other benches.
+CPU time of one run, one ngspice thread: each agree reading 2300 to 3100 s (measured while 16 ngspice processes shared the 8 cores, runs/agree.md), adc_dc about 30 minutes a corner, the model bench about 6 minutes (mct_steps 94 s and the cdac bench 41 to 65 s in it), residue about 4 minutes, ota_loop 85 s, the controller's flow about 6 minutes on two cores. `.ci/run` in a clean clone of commit efa971e, with shared/ beside it and an empty HOME, took 1:19:07 of wall time on 8 cores and 514 CPU minutes (`/usr/bin/time -v`), with SIGNOFF PASS on both configurations. The eight readings of a run made outside CI shared the machine with its first 17 minutes. That is over the aim of about 200 CPU minutes and over the 366 of the design before. The readings now take 2900 to 3400 CPU s each, because S_int closing 13 ns after the array lines adds a third burst of time points to every integration clock.
 
 ## Layout of the repository
 
@@ -78,12 +108,12 @@ CPU time of one run at tt, one ngspice thread: each agree reading 2550 s (1960 s
 |---|---|
 | spice/ | one leaf block a file, `adc.sp` (top level) and `controller.sp` (co-simulation wrapper) |
 | rtl/ | `controller.sv` and its self-checking testbench |
-| benches/ | ngspice decks, and the agree bench's controller wrapper |
-| shemta/ | Python product code: `linearity.py` (the firmware's rebuild), `model.py`, the model and agree command benches with `corner.py`, and the cdac post script |
+| benches/ | ngspice decks, and the controller wrappers of the agree and idle benches |
+| shemta/ | Python product code: `linearity.py` (the firmware's rebuild), `model.py`, the command benches (model, agree, agree_transitions, idle) with `corner.py`, and the cdac post script, which also reads the pattern steps |
 | flow/ | the ORFS configuration, constraints and `run.sh` of the controller's flow |
 | scripts/ | the generator of `spice/cdac_array.sp` (its output is committed), `array_coupling.py` (coupling to X on the extracted array), `plots.py` and `datasheet_table.py` |
 | layout/ | `cdac_array.py`, which draws the capacitor array with klayout.db into `build/cdac_array.gds` (`--png` also writes `doc/cdac_array.png`) |
-| tests/ | pytest, and faults/ with the planted test bugs |
+| tests/ | pytest, cases/ with the inputs written for it, and faults/ with the planted test bugs |
 | signoff/ | `shemta.toml`, `cdac_array.toml` (the drawn array), the locked limits and `pending` |
 | doc/ | `datasheet.md`, `design_review.rst`, `failures.md` and the datasheet's plots |
 | runs/ | records of runs made outside CI, each with its command |

@@ -72,20 +72,22 @@ INL(k) = (T(k) − T(1))/L − (k − 1) and DNL(k) = (T(k + 1) − T(k))/L − 
 
 ## Power
 
-At 1 MS/s with the test circuitry off, vdda draws 7.16 µW at tt, 5.45 µW at ss_cold and 10.28 µW at ff_hot (adc_dc, schematic with the extracted array). The references draw 31.6 µW at tt (26.0 and 41.7 µW), most of it the common-mode divider. The controller on vddd takes 136 µW at the typical Liberty corner during conversions, from the routed netlist of the flow (the flow bench, with cmp toggling every other clock).
+At 1 MS/s with the test circuitry off, vdda draws 10.58 µW at tt, 7.82 µW at ss_cold and 15.45 µW at ff_hot (adc_dc, schematic with the extracted array, the CI run of efa971e). About 3.4 µW of it at tt is the delay chain that closes S_int late in phi2, which toggles with the clock in conversion too. The references draw 31.7 µW at tt (26.1 and 41.8 µW), most of it the common-mode divider. The controller on vddd takes 137 µW at the typical Liberty corner during conversions, from the routed netlist of the flow (the flow bench, with cmp toggling every other clock).
 
 ## Performance
 
-The table below is written by `scripts/datasheet_table.py` from `spec/values.csv` of the sign-off run `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122, which holds the design described here. Each corner column holds the worst figure at that corner (over the mismatch samples where a row has them), and the margin is that of the worst corner. The controller's rows come from one flow run, which times its own slow and fast Liberty corners, and appear under tt.
+The table below is written by `scripts/datasheet_table.py` from `spec/values.csv` of `signoff run signoff/shemta.toml` in a clean clone of commit efa971e, run by `.ci/run`, which holds the design described here. Each corner column holds the worst figure at that corner (over the mismatch samples where a row has them), and the margin is that of the worst corner. The controller's rows come from one flow run, which times its own slow and fast Liberty corners, and appear under tt.
 
 <!-- performance table: begin -->
 | Row | tt | ss_cold | ff_hot | Limit | Margin | Source | Bench |
 |---|---|---|---|---|---|---|---|
+| MSB width, direct-and-inverted count, model against transistors (agreement) | 0 |  |  | at most 2 counts | 2 counts | schematic and extracted array, against the model | agree |
+| MSB width count, model against transistors, within a quarter LSB at every corner (agreement_corners) | 0 | 2 | 2 | at most 8 counts | 6 counts | schematic and extracted array, against the model | agree |
 | Eight DC conversions over full scale, worst error, typical corner (adc_dc_typical) | 0.46 |  |  | at most 2 LSB | 1.54 LSB | schematic, extracted array | adc_dc |
 | Eight DC conversions over full scale, worst error (adc_dc) | 0.46 | 0.46 | 0.46 | at most 2 LSB | 1.54 LSB | schematic, extracted array | adc_dc |
-| Analog supply power at 1 MS/s, test circuitry powered down (power) | 7.163 |  |  | at most 50 uW | 42.84 uW | schematic, extracted array | adc_dc |
-| DNL from measured bit weights, largest magnitude (cdac_dnl) | 0.02732 | 0.07956 | 0.07865 | at most 0.75 LSB | 0.6704 LSB | schematic, extracted array | cdac |
-| INL from measured bit weights, largest magnitude (cdac_inl) | 0.02353 | 0.05128 | 0.08998 | at most 1.5 LSB | 1.41 LSB | schematic, extracted array | cdac |
+| Analog supply power at 1 MS/s, test circuitry powered down (power) | 10.58 |  |  | at most 50 uW | 39.42 uW | schematic, extracted array | adc_dc |
+| DNL from measured bit weights, largest magnitude (cdac_dnl) | 0.02733 | 0.0789 | 0.07865 | at most 0.75 LSB | 0.6711 LSB | schematic, extracted array | cdac |
+| INL from measured bit weights, largest magnitude (cdac_inl) | 0.02354 | 0.05118 | 0.09029 | at most 1.5 LSB | 1.41 LSB | schematic, extracted array | cdac |
 | DNL from measured bit weights, every mismatch sample (cdac_dnl_mismatch) | 0.3249 (worst of 10) |  |  | at most 0.75 LSB | 0.4251 LSB | schematic, extracted array | cdac |
 | INL from measured bit weights, every mismatch sample (cdac_inl_mismatch) | 0.2463 (worst of 10) |  |  | at most 1.5 LSB | 1.254 LSB | schematic, extracted array | cdac |
 | OTA DC gain in the integrator loop, loaded by the second comparator (ota_gain) | 70.2 | 69.06 | 70.91 | at least 60 dB | 9.061 dB | schematic, extracted array | ota_loop |
@@ -94,40 +96,38 @@ The table below is written by `scripts/datasheet_table.py` from `spec/values.csv
 | Gain-boosting loop phase margin, worst booster, each loop broken at its output (stability shown) (ota_boost_pm) | 62.11 | 61.4 | 62.61 | at least 45 deg | 16.4 deg | schematic, extracted array | ota_loop |
 | Output error after wake-up and after a saturated reading, each followed by its reset (ota_wake) | 12.71 | 6.746 | 13.41 | at most 20 mV | 6.592 mV | schematic, extracted array | ota_wake |
 | OTA input offset magnitude, every mismatch sample (ota_offset) | 1.217 (worst of 10) | 1.31 (worst of 10) | 1.121 (worst of 10) | at most 3.9 mV | 2.59 mV | schematic | ota_offset |
-| Model, 100 mismatched instances: worst RMS difference of rebuilt and all-code INL (selftest) | 0.01837 | 0.01575 | 0.01325 | at most 0.25 LSB | 0.2316 LSB | model, from schematic benches and the extracted array | model |
-| Model SNDR with extracted weights (sndr) | 60.29 | 61.09 | 59.23 | at least 59 dB (stretch) | 0.225 dB | model, from schematic benches and the extracted array | model |
-| MSB width, direct-and-inverted count, model against transistors (agreement) | 2 |  |  | at most 2 counts | 0 counts | schematic and extracted array, against the model | agree |
-| MSB width count, model against transistors, within a quarter LSB at every corner (agreement_corners) | 2 | 7 | 6 | at most 8 counts | 1 counts | schematic and extracted array, against the model | agree |
+| Model, 100 mismatched instances: worst RMS difference of rebuilt and all-code INL (selftest) | 0.01773 | 0.0159 | 0.01446 | at most 0.25 LSB | 0.2323 LSB | model, from schematic benches and the extracted array | model |
+| Model SNDR with extracted weights (sndr) | 60.37 | 61.17 | 59.27 | at least 59 dB (stretch) | 0.269 dB | model, from schematic benches and the extracted array | model |
 | Self-checking controller bench, failed checks (logic_failures) | 0 |  |  | at most 0 | 0 | RTL in Icarus | logic |
 | Self-checking controller bench, checks made (logic_checks) | 1.617e+05 |  |  | at least 1024 | 1.606e+05 | RTL in Icarus | logic |
 | Output bits unknown after reset in Icarus (logic_reset) | 0 |  |  | at most 0 | 0 | RTL in Icarus | logic |
 | Routed controller, detailed-route violations (flow_routing) | 0 |  |  | at most 0 | 0 | routed controller | flow |
 | Routed controller, antenna violations (flow_antenna) | 0 |  |  | at most 0 | 0 | routed controller | flow |
-| Setup slack at the slow corner with a 5% derate (flow_slow_setup) | 16.79 |  |  | at least 0 ns | 16.79 ns | routed controller | flow |
-| Hold slack at the slow corner with a 5% derate (flow_slow_hold) | 0.3729 |  |  | at least 0 ns | 0.3729 ns | routed controller | flow |
-| Setup slack at the fast corner with a 5% derate (flow_fast_setup) | 17.78 |  |  | at least 0 ns | 17.78 ns | routed controller | flow |
-| Hold slack at the fast corner with a 5% derate (flow_fast_hold) | 0.1271 |  |  | at least 0 ns | 0.1271 ns | routed controller | flow |
-| Controller power from the routed netlist (controller_power) | 136.2 |  |  | none (stretch) |  | routed controller | flow |
-| Differential residue on X at the end of phi1 in test mode, from the array, switches and phase generator (top_residue) | 0.00864 | 0.008207 | 0.009393 | at most 0.03 LSB | 0.02061 LSB | schematic, extracted array | residue |
+| Setup slack at the slow corner with a 5% derate (flow_slow_setup) | 16.74 |  |  | at least 0 ns | 16.74 ns | routed controller | flow |
+| Hold slack at the slow corner with a 5% derate (flow_slow_hold) | 0.3781 |  |  | at least 0 ns | 0.3781 ns | routed controller | flow |
+| Setup slack at the fast corner with a 5% derate (flow_fast_setup) | 17.75 |  |  | at least 0 ns | 17.75 ns | routed controller | flow |
+| Hold slack at the fast corner with a 5% derate (flow_fast_hold) | 0.1306 |  |  | at least 0 ns | 0.1306 ns | routed controller | flow |
+| Controller power from the routed netlist (controller_power) | 136.7 |  |  | none (stretch) |  | routed controller | flow |
+| Differential residue on X at the end of phi1 in test mode, from the array, switches and phase generator (top_residue) | 0.008594 | 0.008196 | 0.009274 | at most 0.03 LSB | 0.02073 LSB | schematic, extracted array | residue |
 <!-- performance table: end -->
 
 ### Self-test accuracy
 
-The model bench draws 100 instances at each corner, with every unit capacitor of both sides mismatched by the kit's MIM law (0.14 % for a unit) around the array's extracted weights, and the integrator offset at ±3.9 mV (2.19 LSB a cycle at tt). The worst RMS difference between the INL rebuilt from the ten count pairs and the all-code INL of the same instance is 0.0184 LSB (instance 44 at tt), against 0.0158 LSB at ss_cold and 0.0133 LSB at ff_hot. No pair clipped. The rebuild is limited by the counts' quantisation of 1/32 LSB, not by the amplifier, whose 69 to 71 dB of gain leaks 0.5 % to 0.6 % of the state a cycle.
+The model bench draws 100 instances at each corner, with every unit capacitor of both sides mismatched by the kit's MIM law (0.14 % for a unit) around the weights rebuilt from the array's pattern widths, and the integrator offset at ±3.9 mV (about 2.2 LSB a cycle). The worst RMS difference between the INL rebuilt from the ten count pairs and the all-code INL of the same instance is 0.0177 LSB (instance 79 at tt), against 0.0159 LSB at ss_cold and 0.0145 LSB at ff_hot. No pair clipped. The rebuild is limited by the counts' quantisation of 1/32 LSB, not by the amplifier, whose 69 to 71 dB of gain leaks 0.5 % to 0.6 % of the state a cycle.
 
-The SNDR of a coherent full-scale sine through the model, with the extracted weights, is 60.3 dB at tt, 61.1 dB at ss_cold and 59.2 dB at ff_hot. The comparator noise in it, 0.29, 0.18 and 0.40 mV rms at X, is an estimate from .noise, and the attenuation of X (0.785 at tt) raises it at the input to 0.19, 0.12 and 0.26 LSB. Sampling kT/C adds 0.03 LSB.
+The SNDR of a coherent full-scale sine through the model, with the rebuilt weights, is 60.4 dB at tt, 61.2 dB at ss_cold and 59.3 dB at ff_hot. The comparator noise in it, 0.29, 0.18 and 0.40 mV rms at X, is an estimate from .noise, and the attenuation of X raises it at the input to 0.19, 0.12 and 0.26 LSB. Sampling kT/C adds about 0.03 LSB.
 
 ### Model against transistors
 
-The agree bench reads transition 9 on transistors, direct and inverted as two ngspice processes, and compares the pair with the model's reading of the width that the cdac bench measures at the same corner.
+The agree bench reads transition 9 on transistors, direct and inverted as two ngspice processes, and compares the pair with the model's reading of the width that the mct_steps bench measures at the same corner, with X held near vcm as it is when a transition is read.
 
-| Corner | Transistors N_d, N_i | Model N_d, N_i | MSB width from the weights | count_diff | Ordering margin | CPU time a reading |
+| Corner | Transistors N_d, N_i | Model N_d, N_i | Model before rounding | MSB pattern width | count_diff | Ordering margin |
 |---|---|---|---|---|---|---|
-| tt | 80, 48 | 79, 49 | 0.973 LSB | 2 | 2.22 ns | 2550 s |
-| ss_cold | 82, 47 | 78, 50 | 0.920 LSB | 7 | 2.68 ns | 1960 s |
-| ff_hot | 82, 46 | 79, 49 | 0.953 LSB | 6 | 2.04 ns | 2390 s |
+| tt | 80, 48 | 80, 48 | 79.87, 48.13 | 0.996 LSB | 0 | 2.22 ns |
+| ss_cold | 78, 50 | 79, 49 | 79.02, 48.98 | 0.943 LSB | 2 | 2.69 ns |
+| ff_hot | 82, 46 | 81, 47 | 81.56, 46.45 | 1.103 LSB | 2 | 1.99 ns |
 
-At tt the continuous figure lies half way between counts (79.5 and 48.5), so each side rounds away from the other and the difference is 2 counts, which is the row's limit. At ss_cold and ff_hot the transistors read the MSB 0.18 LSB wider than the weights do, within the quarter LSB of the agreement_corners row. The readings run with reltol 1e-3. At ss_cold the same readings with reltol 1e-4 gave 81 and 47, one count closer, so most of the difference at the extremes is not the simulator's, and its cause is not settled (runs/agree.md).
+The pairs come from the sign-off run named under Performance, and an earlier run of the same decks (`signoff sim signoff/shemta.toml agree --corner tt,ss_cold,ff_hot --samples 0`) gave the same pairs at tt and ss_cold. At ss_cold the reading is about 0.93 of the pattern width for every transition (transition 8 also reads 78 and 50, against 79 and 49 from the model), a common factor that the model does not carry yet. It widens the reading's full scale rather than narrowing it. runs/agree.md gives the readings of transitions 9, 8 and 4 at ss_cold before and after the phase generator's S_int was moved to about 13 ns after the array lines.
 
 ## Curves
 

@@ -118,3 +118,6 @@ With the longer S_int delay chain, gmin and source stepping failed on the operat
 
 ## Time step too small with looser reading settings (agree cuts, tt and ss_cold)
 A step limit of 2 to 4 ns, or xtrtol 14, stopped the reading with "timestep too small" 2 to 3 ns after a falling edge. The second comparator was clocked in every reset clock and decided from equal inputs, a metastable start at which Newton failed at any step. c2 now stays low while the integrator is reset. The looser settings have not been tried again on that circuit.
+
+## Supply power of the S_int delay chain (adc_dc, tt)
+After S_int was moved to about 13 ns after the array lines, vdda power at tt rose from 7.16 to 10.58 uW (15.45 uW at ff_hot). The six long inverters of the new delay chain hang on ckb_dly and toggle at 16 MHz in conversion too. Gating the chain's input with ota_en is the repair, not made yet.

@@ -1,6 +1,6 @@
 # Model and MSB reading at the three corners
 
-Every figure below comes from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122 (`git clone` of the repository, then `make all` and the run), the sign-off run of the datasheet. The transistor readings are the schematic with nominal devices and the extracted array. The CPU times were read from the ngspice processes every 20 s while they ran, eight or more processes sharing 8 cores.
+The first two sections come from `signoff run signoff/shemta.toml` in a clean clone of commit 0fbb122 (`git clone` of the repository, then `make all` and the run), before the model took its widths from the pattern steps and before the repair of the phase generator. The transistor readings are the schematic with nominal devices and the extracted array. The CPU times were read from the ngspice processes every 20 s while they ran, eight or more processes sharing 8 cores.
 
 ## Agree bench
 
@@ -34,6 +34,20 @@ The comparator noise is an estimate from .noise. With the 4.4 um integration cap
 
 The planted fault tests/faults/csr_quarter_side.patch (CsR drawn 1.8 um square) gave a feedback of 1.03 LSB and 1000 clipped pairs of 1000 in a scratch run at tt (`signoff sim build/probe/model_fault.toml model --corner tt`), and the sign-off run above counted it as caught by selftest. The same run did not count the logic fault as caught: under the fault the testbench printed 6231 failures and returned 1, so the bench's command exited non-zero and signoff took the run as one that gave no value. The sign-off's logic bench is now `make -s logic-figures`, which fails only when the testbench did not run. Its verdict was therefore SIGNOFF FAIL on the faults item, with all 26 rows of the specification met; it took 89 minutes of wall time and 528 CPU minutes.
 
+
+## After the repair
+
+The MSB readings ran on the repaired phase generator (S_int about 13 ns after the array lines, c2 low in reset) at the committed agree settings, `signoff sim signoff/shemta.toml agree --corner tt,ss_cold,ff_hot --samples 0 -j 3` on the phase generator of commit 140e1d1, and transition 8 at ss_cold through a scratch configuration that runs `python3 -m shemta.agree_transitions 8` (the make target reads 8 and 4). The model's pair comes from the pattern widths of the mct_steps bench at the same corner. Up to sixteen ngspice processes shared the 8 cores, so the CPU times are high.
+
+| Corner | Transition | Transistors N_d, N_i | Before the repair | Pattern width (LSB) | Model N_d, N_i | Model, continuous | count_diff | margin_ns | CPU s a reading |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 80, 48 | 80, 48 | 0.9963 | 80, 48 | 79.87, 48.13 | 0 | 2.22 | about 3100 |
+| ss_cold | 9 | 78, 50 | 82, 47 | 0.9426 | 79, 49 | 79.02, 48.98 | 2 | 2.69 | about 2300 |
+| ss_cold | 8 | 78, 50 | 76, 52 | 0.9489 | 79, 49 | 79.12, 48.88 | 2 | | 2435, 2490 |
+| ss_cold | 4 | not run | 79, 49 | 0.9945 | 80, 48 | 79.84, 48.16 | | | |
+| ff_hot | 9 | 82, 46 (the CI run of efa971e) | 82, 46 | 1.1029 (direct), 1.1027 (inverted) | 81, 47 | 81.56, 46.45 | 2 | 1.99 | about 3400 |
+
+At ss_cold the MSB and transition 8 now read the same 28 counts, where they read 35 and 24 before, so the error that each pattern's transient added is gone. What is left is common to both: 28 counts is 0.879 LSB against pattern pairs of 0.943 and 0.949 LSB, a factor of about 0.93 (the reading-cycle benches above gave 0.97 on their first cycles). The model does not carry that factor yet, and it costs 2 counts at ss_cold, inside the aim of 2. A factor below one widens the reading's full scale, so at the 3.9 mV offset limit the MSB direct count reaches the rail only for widths above about 2 LSB.
 
 ## The ss_cold reading (transitions 9, 8 and 4)
 
