@@ -53,7 +53,7 @@ At ss_cold the MSB and transition 8 now read the same 28 counts, where they read
 
 At ss_cold the transistors read the MSB about 0.16 LSB wider than its pattern pair, transition 8 about 0.19 LSB narrower and transition 4 about 0.05 LSB narrower, so the error was added to each width with a sign and size of its own, not a gain of the reading. S_int closed about 2.5 ns after the bit lines moved in phi2. The bottom plates of one pattern do not move together (at ss_cold the NMOS legs move faster than the PMOS legs, and the A side first), so the differential charge reached the summing node as a pulse and a return: for the MSB it stood at five times its final value 5 ns after S_int closed and settled 15 to 20 ns later. The integrator loop settles with about 6.2 ns at ss_cold, so it counted the late part of that transient only in part, and the X reset threw the rest away in phi1. A loss that depends on the pattern's own transient does not cancel between array and feedback charge. S_int now closes about 13 ns after the lines (a separate late copy of ckb through six inverters of L = 2 um in spice/phase_gen.sp), so the bottom plates settle while X floats and only the net charge of the pattern reaches the integrator.
 
-Every deck below ran from /work/main on the schematic blocks with the extracted array, with
+Every deck below ran from the project root on the schematic blocks with the extracted array, with
 `set num_threads=1`. The scratch decks under build/g2/runs/ include the ss_cold, tt and ff_hot
 headers and the cells that signoff wrote for `make agree-transitions` (build/g2/env/), and ran as
 `SPICE_USERINIT_DIR=build/g2/env ngspice -b NAME.sp` (signoff's own init: the OSDI models and
@@ -119,7 +119,7 @@ conditions, then ten cycles with the feedback sign alternating (gear, reltol 1e-
 step limit). `build/g2/ota.py RAW 1010101010` takes the differential output 3 ns before each
 phi2, and from each pair of opposite signs the array part (mean of the two steps) and the
 feedback part (half their difference). The array part is given in LSB as 4.0205 (4.0185 at tt)
-times array over feedback, as in the lead's cut of the agree deck, and includes the offset. The
+times array over feedback, as in the earlier cut of the agree deck (the first 11 cycles of the reading), and includes the offset. The
 first pair has the output near zero, as in a reading; later pairs drift with the output level.
 
 | Deck | Corner | Transition | Variant | Array, first pair (LSB) | Later pairs | Feedback (V) | CPU s |

@@ -52,7 +52,7 @@ At tt xtrtol 14 kept both counts and the margin, but saved only 10 to 12 % of th
 
 All four failures stop 2 to 3 ns after a falling clock edge. The tmax4 cut was run again with every node saved (build/g6/agree/dbg4_tt, the same failure at the same time). In the last points before it stops, the second comparator regenerates (latp and latn of xcmp2 part from 0.469 V to 0.31 V and 0.60 V) from inputs out_p and out_n that are equal within 0.01 mV when c2 rises, because int_rst holds the integrator in reset (wake, ota_en and int_rst high). At the same time the phase generator's ckb delay chain switches. The second comparator is clocked in every reset clock and decides from near-zero input, so its regeneration starts from a metastable point, and the Newton iteration at that point fails at any step (the step was cut to 5e-21 s). With the present setting the readings pass these decisions, but any setting that lets the step before them grow (a longer step limit, a looser truncation test) was seen to stop there at some corner.
 
-The present agree setting therefore stays. A cheaper reading needs the second comparator to stay idle while the integrator is in reset (c2 gated by int_rst in the phase generator, a circuit change for the lead), and then xtrtol 14 or a 2 ns step limit can be tried again.
+The present agree setting therefore stays. A cheaper reading needs the second comparator to stay idle while the integrator is in reset (c2 gated by int_rst in the phase generator, a change to the circuit), and then xtrtol 14 or a 2 ns step limit can be tried again.
 
 ## cdac deck
 
