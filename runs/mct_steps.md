@@ -17,7 +17,7 @@ The committed setting moves no width by more than 4e-5 LSB from the first. At tt
 
 ## Superposition at ff_hot
 
-A copy of the deck whose control block steps 32 codes instead of the transitions (each from code c to c - 1, as the array moves when the SAR's decision at that level flips) ran at ff_hot (`signoff sim build/lead/super/codes.toml codes --corner ff_hot --samples 0`, twice with 16 codes). The prediction is the sum of the weights over the bits that change, with the weights rebuilt from the pattern widths of the model bench's run at ff_hot (`signoff sim signoff/shemta.toml model --corner ff_hot --samples 0`), and beside it the single-bit weights of the cdac bench in the same run. Half the codes carry into the LSB array (lowest set bit 0 to 4), half into the MSB array (lowest set bit 5 to 8).
+A copy of the deck whose control block steps 32 codes instead of the transitions (each from code c to c - 1, as the array moves when the SAR's decision at that level flips) ran at ff_hot (`signoff sim CONFIG codes --corner ff_hot --samples 0` on a scratch configuration under build/ that adds the copy as a bench, twice with 16 codes). The prediction is the sum of the weights over the bits that change, with the weights rebuilt from the pattern widths of the model bench's run at ff_hot (`signoff sim signoff/shemta.toml model --corner ff_hot --samples 0`), and beside it the single-bit weights of the cdac bench in the same run. Half the codes carry into the LSB array (lowest set bit 0 to 4), half into the MSB array (lowest set bit 5 to 8).
 
 | Code | Bits | Pattern step (LSB) | Rebuilt weights | Difference | Single-bit weights |
 |---|---|---|---|---|---|
