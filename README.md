@@ -13,7 +13,7 @@ Shemta is a 10-bit, 1 MS/s fully differential SAR ADC on IHP SG13G2 that measure
 
 ## Results
 
-Every row of the specification, with its worst figure over the three sign-off corners (tt, ss_cold and ff_hot) and the mismatch samples where a row has them. The table is written by `scripts/datasheet_table.py` from the values of the run it names, and the datasheet (`doc/datasheet.md`) gives every corner, the pins, the timing and the firmware's rebuild of DNL and INL.
+Every row of the specification, with its worst figure over the three sign-off corners (tt, ss_cold and ff_hot) and the mismatch samples where a row has them. The table is written by `scripts/datasheet_table.py` from the values of the run it names, and the datasheet (`doc/datasheet.md`) gives every corner, the pins, the timing and the firmware's rebuild of DNL and INL. The conversion rows (adc_dc_typical, adc_dc and burst_conversions) use nominal devices, and the SAR comparator's random offset from device mismatch (about 1.4 LSB, design review S9) is not in them.
 
 <!-- performance table: begin -->
 | Row | Worst | Corner | Limit | Source | Run |

@@ -39,7 +39,7 @@ vrefp also feeds the common-mode divider, which draws 21 µA at tt (14 µA at ss
 
 ## Conversion
 
-A conversion takes 16 clocks. The bottom plates track the input for the first four clocks while the top plates sit at vcm, and the input is sampled on the rising edge that ends the fourth clock. Ten clocks then resolve one bit each, from the MSB down. The code and the one-clock `done` strobe appear in the 15th clock, 11 clocks after the sampling edge, and the 16th clock is spare. Conversions follow each other without a gap while tm and bg are low.
+A conversion takes 16 clocks. The bottom plates track the input for the first four clocks while the top plates sit at vcm, and the input is sampled on the rising edge that ends the fourth clock. Ten clocks then resolve one bit each, from the MSB down. The code and the one-clock `done` strobe appear in the 15th clock, 10 clocks after the sampling edge, and the 16th clock is spare. Conversions follow each other without a gap while tm and bg are low.
 
 The code is offset binary: code = floor((vinp − vinn + 1 V) · 1024 / 2 V), so 512 is the first code above zero input. One LSB is 1.953 mV of differential input.
 
@@ -111,7 +111,7 @@ In conversion vcm now comes from the weak leg alone, so the kick that the top pl
 
 ## Performance
 
-The table below is written by `scripts/datasheet_table.py` from `spec/values.csv` of `signoff run signoff/shemta.toml` in a clean clone of commit e462d9f, run by `.ci/run`, which holds the design described here. Each corner column holds the worst figure at that corner (over the mismatch samples where a row has them), and the margin is that of the worst corner. The controller's rows come from one flow run, which times its own slow and fast Liberty corners, and appear under tt.
+The table below is written by `scripts/datasheet_table.py` from `spec/values.csv` of `signoff run signoff/shemta.toml` in a clean clone of commit e462d9f, run by `.ci/run`, which holds the design described here. Each corner column holds the worst figure at that corner (over the mismatch samples where a row has them), and the margin is that of the worst corner. The controller's rows come from one flow run, which times its own slow and fast Liberty corners, and appear under tt. The conversion rows (adc_dc_typical, adc_dc and burst_conversions) use nominal devices, and the SAR comparator's random offset from device mismatch (about 1.4 LSB, design review S9) is not in them.
 
 <!-- performance table: begin -->
 | Row | tt | ss_cold | ff_hot | Limit | Margin | Source | Bench |
